@@ -1,0 +1,61 @@
+# ------------------------------------------------------------------------------
+# Makefile   Views, tests and sign-off of the Cahrow macro
+# ------------------------------------------------------------------------------
+
+SHELL    := /bin/bash
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CYCLES   := $(wildcard benches/*.cycles)
+STIMULI  := $(CYCLES:.cycles=.stim)
+NETLISTS := cells/cahrow_bitcell.spice cells/cahrow_column.spice
+GENERATED := $(NETLISTS) spice/cahrow_core.spice spice/cahrow_ctrl.spice $(STIMULI)
+
+.PHONY: all views test check signoff generated sizing clean
+
+# ==============================================================================
+# Typical pattern
+# ==============================================================================
+all: views
+	signoff sim signoff/cahrow.toml pattern --corner tt
+
+# ==============================================================================
+# Views
+# ==============================================================================
+views: $(GENERATED)
+
+include cells/netlist.mk
+include spice/core.mk
+include synth/synth.mk
+
+benches/%.stim: benches/%.cycles benches/vectors.tcl
+	tclsh benches/vectors.tcl $<
+
+# ==============================================================================
+# Checks
+# ==============================================================================
+test: views
+	tclsh tests/all.tcl
+
+# Committed views must equal the ones just built
+generated: views
+	git diff --exit-code --stat -- $(GENERATED) $(CYCLES:.cycles=.expect)
+
+signoff: views
+	@for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; \
+	    signoff run $$config || exit 1; \
+	done
+
+check: test generated signoff
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+# Leakage paths of one cell for the sizes considered, ff, 85 C, 1.2 V
+sizing:
+	mkdir -p build/sizing
+	cd build/sizing && ngspice -b ../../benches/sizing.sp
+
+clean:
+	rm -rf build

@@ -1,0 +1,169 @@
+# ------------------------------------------------------------------------------
+# snm.tcl   Hold static noise margin from butterfly curves
+# ------------------------------------------------------------------------------
+# Reads snm_q.txt (q forced, qb read) and snm_qb.txt (qb forced, q read) from
+# $SIGNOFF_DIR, each an ngspice wrdata file with one scale column and a header
+# line. The largest square in each lobe is found by Seevinck's method: both
+# curves are rotated by 45 degrees and the square's diagonal is the widest gap
+# between them along the rotated axis.
+
+namespace eval snm {
+    variable minimum_points 10
+}
+
+# ==============================================================================
+# Curve input
+# ==============================================================================
+
+# Returns a list of {input output} pairs, in volts
+proc snm::read_curve {path} {
+    variable minimum_points
+    if {![file readable $path]} {
+        error "cannot read curve file $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set points {}
+    set header_seen 0
+    set line_number 0
+    foreach line [split $text \n] {
+        incr line_number
+        set line [string trim $line]
+        if {$line eq ""} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {!$header_seen && ![string is double -strict [lindex $fields 0]]} {
+            set header_seen 1
+            continue
+        }
+        if {[llength $fields] != 3} {
+            error "$path line $line_number: expected 3 columns, found [llength $fields]"
+        }
+        foreach field $fields {
+            if {![string is double -strict $field]} {
+                error "$path line $line_number: not a number: $field"
+            }
+        }
+        lassign $fields sweep input output
+        lappend points [list $input $output]
+    }
+
+    if {[llength $points] < $minimum_points} {
+        error "$path holds [llength $points] points, at least $minimum_points needed"
+    }
+    return $points
+}
+
+# ==============================================================================
+# Rotation and interpolation
+# ==============================================================================
+
+# Rotates butterfly points {x y} to {u v}, with u = (x - y)/sqrt2 and
+# v = (x + y)/sqrt2, and checks that u rises along the curve
+proc snm::rotate {points name} {
+    set root [expr {sqrt(2.0)}]
+    set rotated {}
+    foreach point $points {
+        lassign $point x y
+        lappend rotated [list [expr {($x - $y) / $root}] [expr {($x + $y) / $root}]]
+    }
+    set rotated [lsort -real -index 0 $rotated]
+    set previous ""
+    foreach point $rotated {
+        set u [lindex $point 0]
+        if {$previous ne "" && $u <= $previous} {
+            error "$name curve is not a falling transfer curve"
+        }
+        set previous $u
+    }
+    return $rotated
+}
+
+proc snm::interpolate {curve u} {
+    set low [lindex $curve 0]
+    foreach high [lrange $curve 1 end] {
+        if {[lindex $high 0] >= $u} {
+            lassign $low u0 v0
+            lassign $high u1 v1
+            return [expr {$v0 + ($v1 - $v0) * ($u - $u0) / ($u1 - $u0)}]
+        }
+        set low $high
+    }
+    return [lindex $curve end 1]
+}
+
+# ==============================================================================
+# Lobes
+# ==============================================================================
+
+# forced_q:  {q qb} pairs of the inverter driven by q
+# forced_qb: {qb q} pairs of the inverter driven by qb
+# Returns {lobe_q0 lobe_q1}, the side of the largest square in the lobe of
+# each stored state, in volts. A lobe that does not open is negative.
+proc snm::lobes {forced_q forced_qb} {
+    set butterfly_q {}
+    foreach point $forced_qb {
+        lassign $point qb q
+        lappend butterfly_q [list $q $qb]
+    }
+    set curve_a [rotate $forced_q "q-driven"]
+    set curve_b [rotate $butterfly_q "qb-driven"]
+
+    set u_low  [expr {max([lindex $curve_a 0 0], [lindex $curve_b 0 0])}]
+    set u_high [expr {min([lindex $curve_a end 0], [lindex $curve_b end 0])}]
+    if {$u_low >= $u_high} {
+        error "the two curves do not overlap"
+    }
+
+    set grid {}
+    foreach point [concat $curve_a $curve_b] {
+        set u [lindex $point 0]
+        if {$u >= $u_low && $u <= $u_high} {
+            lappend grid $u
+        }
+    }
+
+    # The q-driven curve bounds the q = 0 lobe from above and the q = 1 lobe
+    # from below, so the sign of the gap tells the lobes apart.
+    set gap_q0 -Inf
+    set gap_q1 -Inf
+    foreach u [lsort -real -unique $grid] {
+        set gap [expr {[interpolate $curve_a $u] - [interpolate $curve_b $u]}]
+        set gap_q0 [expr {max($gap_q0, $gap)}]
+        set gap_q1 [expr {max($gap_q1, -$gap)}]
+    }
+    set root [expr {sqrt(2.0)}]
+    return [list [expr {$gap_q0 / $root}] [expr {$gap_q1 / $root}]]
+}
+
+# ==============================================================================
+# Main
+# ==============================================================================
+
+proc snm::main {directory} {
+    set forced_q  [read_curve [file join $directory snm_q.txt]]
+    set forced_qb [read_curve [file join $directory snm_qb.txt]]
+    lassign [lobes $forced_q $forced_qb] lobe_q0 lobe_q1
+    set hold [expr {min($lobe_q0, $lobe_q1)}]
+    puts [format "hold_mv = %.2f" [expr {1000.0 * $hold}]]
+    puts [format "lobe_q0_mv = %.2f" [expr {1000.0 * $lobe_q0}]]
+    puts [format "lobe_q1_mv = %.2f" [expr {1000.0 * $lobe_q1}]]
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[llength $::argv] > 0} {
+        set directory [lindex $::argv 0]
+    } elseif {[info exists ::env(SIGNOFF_DIR)]} {
+        set directory $::env(SIGNOFF_DIR)
+    } else {
+        puts stderr "snm.tcl: no run folder given and SIGNOFF_DIR is not set"
+        exit 1
+    }
+    if {[catch {snm::main $directory} message]} {
+        puts stderr "snm.tcl: $message"
+        exit 1
+    }
+}

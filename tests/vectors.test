@@ -1,0 +1,62 @@
+# ------------------------------------------------------------------------------
+# vectors.test   Cycle list to stimulus
+# ------------------------------------------------------------------------------
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+set work [makeDirectory vectors_work]
+
+proc generate {name} {
+    global root cases work
+    file copy -force [file join $cases $name.cycles] [file join $work $name.cycles]
+    exec tclsh [file join $root benches vectors.tcl] [file join $work $name.cycles] 2>@1
+    return [file join $work $name]
+}
+
+proc slurp {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+test vectors-1 {the read back is strobed just before the next rising edge} {
+    set stem [generate vectors_small]
+    lrange [split [string trim [slurp $stem.expect]] "\n"] 2 end
+} {{79.9 00F1 3}}
+
+test vectors-2 {the clock rises at each period and falls half a period later} {
+    set text [slurp [generate vectors_small].stim]
+    regexp {vclk clk_in 0 pwl\(0 0 20n 0 20.1n \{vdd\} 30n \{vdd\} 30.1n 0 40n 0 40.1n \{vdd\}} $text
+} 1
+
+test vectors-3 {data bit 0 moves a quarter period ahead of each write edge} {
+    set text [slurp [generate vectors_small].stim]
+    regexp {vd0 d0_in 0 pwl\(0 0 35n 0 35.1n \{vdd\} 75n \{vdd\} 75.1n 0\)} [string map {"\n+ " ""} $text]
+} 1
+
+test vectors-4 {a reset pulse in a write pulls RST_N low inside the cycle} {
+    set text [string map {"\n+ " ""} [slurp [generate vectors_small].stim]]
+    regexp {vrst_n rst_n_in 0 pwl\(0 0 35n 0 35.1n \{vdd\} 92n \{vdd\} 92.1n 0 96n 0 96.1n \{vdd\}\)} $text
+} 1
+
+test vectors-5 {address 16 fails} -body {
+    generate vectors_address
+} -returnCodes error -match glob -result {*address 16*}
+
+test vectors-6 {bad hexadecimal data fails} -body {
+    generate vectors_data
+} -returnCodes error -match glob -result {*not 16-bit hexadecimal*}
+
+test vectors-7 {a checked read of an unwritten word fails} -body {
+    generate vectors_unknown
+} -returnCodes error -match glob -result {*not known*}
+
+test vectors-8 {a missing cycle list fails} -body {
+    exec tclsh [file join $root benches vectors.tcl] [file join $work absent.cycles] 2>@1
+} -returnCodes error -match glob -result {*cannot read*}
+
+cleanupTests
