@@ -10,7 +10,8 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CYCLES   := $(wildcard benches/*.cycles)
 STIMULI  := $(CYCLES:.cycles=.stim)
 NETLISTS := cells/cahrow_bitcell.spice cells/cahrow_column.spice
-GENERATED := $(NETLISTS) spice/cahrow_core.spice spice/cahrow_ctrl.spice $(STIMULI)
+GENERATED := $(NETLISTS) spice/cahrow_core.spice spice/cahrow_ctrl.spice $(STIMULI) \
+             benches/leakage.ic
 
 .PHONY: all views test check signoff generated sizing clean
 
@@ -31,6 +32,9 @@ include synth/synth.mk
 
 benches/%.stim: benches/%.cycles benches/vectors.tcl
 	tclsh benches/vectors.tcl $<
+
+benches/leakage.ic: benches/leakage_ic.tcl
+	tclsh benches/leakage_ic.tcl
 
 # ==============================================================================
 # Checks
@@ -54,8 +58,7 @@ check: test generated signoff
 
 # Leakage paths of one cell for the sizes considered, ff, 85 C, 1.2 V
 sizing:
-	mkdir -p build/sizing
-	cd build/sizing && ngspice -b ../../benches/sizing.sp
+	signoff sim signoff/cahrow.toml sizing --corner ff --samples 0 --at vdd=1.2 --at temp=85 --out build/sizing -j 1
 
 clean:
 	rm -rf build

@@ -4,8 +4,8 @@ Cahrow read energy testbench
 * energy.sp   Energy per 16-bit read, block by block
 * ------------------------------------------------------------------------------
 * Word 3 is written with 0xFFFF and read six times back to back. Energy is
-* taken over the last four reads (rising edges at 100 to 180 ns), so the
-* output pins no longer move and every read discharges 16 bitlines.
+* taken over the last four reads (100 to 180 ns), each of which discharges
+* 16 bitlines.
 
 .include ../spice/cahrow.spice
 .include energy.stim
@@ -25,7 +25,7 @@ vss    vss       0 0
 xdut clk rst_n ce we a0 a1 a2 a3
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 
-+ vdd_ctrl vdd_phase vdd_dec vdd_core vdd_wdrv vdd_dout vss cahrow_blocks
++ vdd_ctrl vdd_phase vdd_dec vdd_core vdd_wdrv vdd_dout vss vss cahrow_blocks
 
 * Output loads
 cq0 q0 vss 10f
@@ -45,22 +45,24 @@ cq13 q13 vss 10f
 cq14 q14 vss 10f
 cq15 q15 vss 10f
 
-.tran 0.05n 180n
+.tran 0.05n 180n 0 0.5n
 
 * ==============================================================================
 * Energy over four reads
 * ==============================================================================
-.meas tran ctrl_pj  integ par('-1e12*i(vctrl)*vdd/4')  from=100n to=180n
-.meas tran phase_pj integ par('-1e12*i(vphase)*vdd/4') from=100n to=180n
-.meas tran dec_pj   integ par('-1e12*i(vdec)*vdd/4')   from=100n to=180n
-.meas tran core_pj  integ par('-1e12*i(vcore)*vdd/4')  from=100n to=180n
-.meas tran wdrv_pj  integ par('-1e12*i(vwdrv)*vdd/4')  from=100n to=180n
-.meas tran dout_pj  integ par('-1e12*i(vdout)*vdd/4')  from=100n to=180n
-.meas tran read_pj  param='ctrl_pj + phase_pj + dec_pj + core_pj + wdrv_pj + dout_pj'
+.csparam supply={vdd}
 
 .control
 save i(vctrl) i(vphase) i(vdec) i(vcore) i(vwdrv) i(vdout)
 run
+let read_pj = 0
+foreach block ctrl phase dec core wdrv dout
+  meas tran charge integ i(v$block) from=100n to=180n
+  let block_pj = -1e12 * charge * supply / 4
+  let read_pj = read_pj + block_pj
+  echo {$block}_pj = $&block_pj
+end
+echo "read_pj = $&read_pj"
 .endc
 
 .end

@@ -37,7 +37,7 @@ cq13 q13 vss 10f
 cq14 q14 vss 10f
 cq15 q15 vss 10f
 
-.tran 0.1n 760n
+.tran 0.1n 760n 0 0.5n
 
 * ==============================================================================
 * Run and write Q for the compare

@@ -46,24 +46,18 @@ cq15 q15 vss 10f
 * ==============================================================================
 * A spare column with its precharge off and a spare cell storing 1 share a
 * forced read bitline. Where SO equals RBL is the trip voltage, and the
-* currents there are the read and keeper currents that the budget uses.
+* currents there are the read and keeper currents that the budget uses. The
+* spare cell's write word line stays high with 1 on its bitlines, because a
+* DC sweep keeps no stored state.
 vtripin rbl_force 0 0
 vkeeper rbl_force rbl_column 0
 vcell rbl_force rbl_cell 0
 xspare vdd rbl_column so_spare vdd vss cahrow_column
-xcell vss vdd wbl_cell wbl_cell rbl_cell vdd vss vss cahrow_bitcell
-rwbl wbl_cell vdd 10k
-.nodeset v(xcell.q)={vdd} v(xcell.qb)=0
+xcell vdd vdd wbl_cell wblb_cell rbl_cell vdd vss vss cahrow_bitcell
+rwbl wbl_cell vdd 1k
+rwblb wblb_cell vss 1k
 
-.tran 0.02n 140n
-.dc vtripin 0 1.32 2m
-
-* ==============================================================================
-* Figures
-* ==============================================================================
-.meas dc trip_v when v(so_spare)=v(rbl_force)
-.meas dc read_current_ua find par('1e6*i(vcell)') when v(so_spare)=v(rbl_force)
-.meas dc keeper_current_ua find par('-1e6*i(vkeeper)') when v(so_spare)=v(rbl_force)
+.tran 0.02n 140n 0 0.2n
 
 .control
 save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
@@ -153,6 +147,17 @@ foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 end
 let wwl_peak_mv = highest * 1000
 echo "wwl_peak_mv = $&wwl_peak_mv"
+
+* Sense trip and the currents there, on the spare column and cell
+dc vtripin 0 $&supply 5m
+meas dc trip_v when v(so_spare)=v(rbl_force)
+meas dc cell_at_trip find i(vcell) when v(so_spare)=v(rbl_force)
+meas dc keeper_at_trip find i(vkeeper) when v(so_spare)=v(rbl_force)
+let read_current_ua = 1e6 * cell_at_trip
+let keeper_current_ua = -1e6 * keeper_at_trip
+echo "trip_v = $&trip_v"
+echo "read_current_ua = $&read_current_ua"
+echo "keeper_current_ua = $&keeper_current_ua"
 .endc
 
 .end

@@ -1,11 +1,9 @@
 # ------------------------------------------------------------------------------
 # snm.tcl   Hold static noise margin from butterfly curves
 # ------------------------------------------------------------------------------
-# Reads snm_q.txt (q forced, qb read) and snm_qb.txt (qb forced, q read) from
-# $SIGNOFF_DIR, each an ngspice wrdata file with one scale column and a header
-# line. The largest square in each lobe is found by Seevinck's method: both
-# curves are rotated by 45 degrees and the square's diagonal is the widest gap
-# between them along the rotated axis.
+# The largest square in each lobe follows Seevinck's method. Both curves are
+# turned by 45 degrees, and the widest gap between them along the turned axis
+# is the diagonal of the square.
 
 namespace eval snm {
     variable minimum_points 10
@@ -15,7 +13,14 @@ namespace eval snm {
 # Curve input
 # ==============================================================================
 
-# Returns a list of {input output} pairs, in volts
+proc snm::is_finite {text} {
+    if {![string is double -strict $text]} {
+        return 0
+    }
+    return [expr {$text == $text && abs($text) < 1e30}]
+}
+
+# Returns {input output} pairs in volts, in the order of the sweep
 proc snm::read_curve {path} {
     variable minimum_points
     if {![file readable $path]} {
@@ -30,12 +35,11 @@ proc snm::read_curve {path} {
     set line_number 0
     foreach line [split $text \n] {
         incr line_number
-        set line [string trim $line]
-        if {$line eq ""} {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} {
             continue
         }
-        set fields [regexp -all -inline {\S+} $line]
-        if {!$header_seen && ![string is double -strict [lindex $fields 0]]} {
+        if {!$header_seen && [llength $points] == 0 && ![string is double -strict [lindex $fields 0]]} {
             set header_seen 1
             continue
         }
@@ -43,7 +47,7 @@ proc snm::read_curve {path} {
             error "$path line $line_number: expected 3 columns, found [llength $fields]"
         }
         foreach field $fields {
-            if {![string is double -strict $field]} {
+            if {![is_finite $field]} {
                 error "$path line $line_number: not a number: $field"
             }
         }
@@ -61,8 +65,8 @@ proc snm::read_curve {path} {
 # Rotation and interpolation
 # ==============================================================================
 
-# Rotates butterfly points {x y} to {u v}, with u = (x - y)/sqrt2 and
-# v = (x + y)/sqrt2, and checks that u rises along the curve
+# Turns {x y} into {u v}, with u = (x - y)/sqrt2 and v = (x + y)/sqrt2. On a
+# falling transfer curve u moves one way along the whole sweep.
 proc snm::rotate {points name} {
     set root [expr {sqrt(2.0)}]
     set rotated {}
@@ -70,7 +74,9 @@ proc snm::rotate {points name} {
         lassign $point x y
         lappend rotated [list [expr {($x - $y) / $root}] [expr {($x + $y) / $root}]]
     }
-    set rotated [lsort -real -index 0 $rotated]
+    if {[lindex $rotated end 0] < [lindex $rotated 0 0]} {
+        set rotated [lreverse $rotated]
+    }
     set previous ""
     foreach point $rotated {
         set u [lindex $point 0]
@@ -82,35 +88,37 @@ proc snm::rotate {points name} {
     return $rotated
 }
 
-proc snm::interpolate {curve u} {
-    set low [lindex $curve 0]
-    foreach high [lrange $curve 1 end] {
-        if {[lindex $high 0] >= $u} {
-            lassign $low u0 v0
-            lassign $high u1 v1
-            return [expr {$v0 + ($v1 - $v0) * ($u - $u0) / ($u1 - $u0)}]
+# Values of a rotated curve at rising u, by linear interpolation
+proc snm::sample {curve grid} {
+    set values {}
+    set index 0
+    set last [expr {[llength $curve] - 1}]
+    foreach u $grid {
+        while {$index < $last - 1 && [lindex $curve [expr {$index + 1}] 0] < $u} {
+            incr index
         }
-        set low $high
+        lassign [lindex $curve $index] u0 v0
+        lassign [lindex $curve [expr {$index + 1}]] u1 v1
+        lappend values [expr {$v0 + ($v1 - $v0) * ($u - $u0) / ($u1 - $u0)}]
     }
-    return [lindex $curve end 1]
+    return $values
 }
 
 # ==============================================================================
 # Lobes
 # ==============================================================================
 
-# forced_q:  {q qb} pairs of the inverter driven by q
-# forced_qb: {qb q} pairs of the inverter driven by qb
-# Returns {lobe_q0 lobe_q1}, the side of the largest square in the lobe of
-# each stored state, in volts. A lobe that does not open is negative.
+# forced_q holds {q qb} pairs and forced_qb holds {qb q} pairs. Returns the
+# side of the largest square in the q = 0 lobe and in the q = 1 lobe, in volts.
+# A lobe that does not open comes out negative.
 proc snm::lobes {forced_q forced_qb} {
-    set butterfly_q {}
+    set swapped {}
     foreach point $forced_qb {
         lassign $point qb q
-        lappend butterfly_q [list $q $qb]
+        lappend swapped [list $q $qb]
     }
     set curve_a [rotate $forced_q "q-driven"]
-    set curve_b [rotate $butterfly_q "qb-driven"]
+    set curve_b [rotate $swapped "qb-driven"]
 
     set u_low  [expr {max([lindex $curve_a 0 0], [lindex $curve_b 0 0])}]
     set u_high [expr {min([lindex $curve_a end 0], [lindex $curve_b end 0])}]
@@ -125,13 +133,14 @@ proc snm::lobes {forced_q forced_qb} {
             lappend grid $u
         }
     }
+    set grid [lsort -real -unique $grid]
 
     # The q-driven curve bounds the q = 0 lobe from above and the q = 1 lobe
     # from below, so the sign of the gap tells the lobes apart.
     set gap_q0 -Inf
     set gap_q1 -Inf
-    foreach u [lsort -real -unique $grid] {
-        set gap [expr {[interpolate $curve_a $u] - [interpolate $curve_b $u]}]
+    foreach v_a [sample $curve_a $grid] v_b [sample $curve_b $grid] {
+        set gap [expr {$v_a - $v_b}]
         set gap_q0 [expr {max($gap_q0, $gap)}]
         set gap_q1 [expr {max($gap_q1, -$gap)}]
     }

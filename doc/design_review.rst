@@ -122,8 +122,54 @@ part not built yet stands in signoff/pending until that part exists.
 2 Second review of the plan
 ===========================
 
-Three more cases were found by reading the plan and the specification. Each
-was run on the circuit as built.
+Three more cases were found by reading the plan and the specification. The
+table gives each case as it applies to the circuit now built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - S1
+     - A read or idle cycle after a write: wren made from CLK and wr_l alone
+       stays high for one latch delay after the falling edge and pulses the
+       WWL of the new address while the write drivers still hold the old
+       data.
+     - high
+     - cahrow_phase also takes the registered wr_q, and wren is
+       !CLK & wr_q & wr_l & RST_N. The write drivers keep wr_l alone.
+     - wwl_read_after_write (read bench, wwl_peak_mv at most 100 mV) at
+       every corner, 0.9 and 1.32 V, -40 and 85 C
+   * - S2
+     - The routed control netlist, with its clock tree, is never simulated
+       at 0.9 V, so a late latch clock could pass every row.
+     - medium
+     - Simulate the routed control netlist with its wire load in every macro
+       bench once the flow exists.
+     - Not built yet (pending: flow). The benches use the Yosys netlist,
+       which has no clock tree.
+   * - S3
+     - Stopping the clock inside a write leaves WBL and WBLB driven, and
+       cells storing the opposite value leak through both access devices at
+       full supply.
+     - medium
+     - Standby entry is one idle cycle (CE low), then CLK stopped low, as
+       the README states. The leakage bench starts from a write and clocks
+       that idle cycle before it measures.
+     - standby_leakage
+
+3 Review of the changed plan
+============================
+
+The plan as changed by S1 and S3, with the decoder, the per-block supplies
+and the first-cut sizes added, was reviewed again by reading and arithmetic,
+from the specification and the plan alone. Nothing was simulated in that
+review. Its findings are listed below, with the test or run that now covers
+each or the part that is still open.
 
 .. list-table::
    :header-rows: 1
@@ -135,29 +181,50 @@ was run on the circuit as built.
      - Fix
      - Cover
    * - R1
-     - A read or idle cycle after a write: wren made from CLK and wr_l alone
-       stays high for one latch delay after the falling edge and pulses the
-       WWL of the new address while the write drivers still hold the old
-       data.
+     - Each read opens the output latches onto a sense output that is still
+       low, so every Q that stays 1 glitches to 0 and back. With the output
+       latches clocked every read and six registers clocked every cycle the
+       estimate reaches 1.93 to 2.15 pJ against 2 pJ.
      - high
-     - cahrow_phase also takes the registered wr_q, and wren is
-       !CLK & wr_q & wr_l & RST_N. The write drivers keep wr_l alone.
-     - wwl_read_after_write (read bench, wwl_peak_mv at most 100 mV) at
-       every corner, 0.9 and 1.32 V, -40 and 85 C
+     - Open the output latches from a replica column, or budget the glitch
+       and state it in the datasheet. Re-budget from a run.
+     - read_energy, with each block's energy printed by the energy bench.
+       The replica column is not designed.
    * - R2
-     - The routed control netlist, with its clock tree, is never simulated
-       at 0.9 V, so a late latch clock could pass every row.
+     - RST_N asserted at the end of a write clears wr_l, and the write
+       drivers balance the bitlines while the old WWL is still falling, so
+       the word just written can be scrambled.
      - medium
-     - Simulate the routed control netlist with its wire load in every macro
-       bench once the flow exists.
-     - Not built yet: the flow (pending: flow). The benches use the Yosys
-       netlist, which has no clock tree.
+     - Gate the balancing device with RST_N, so reset only releases the
+       bitlines, and state a minimum reset pulse width.
+     - Open (pending: reset_write_end). resetcycle checks word 0 only.
    * - R3
-     - Stopping the clock inside a write leaves WBL and WBLB driven, and
-       cells storing the opposite value leak through both access devices at
-       full supply.
+     - In standby the balanced pair floats and drifts for microseconds, so
+       the VSSC current depends on when it is sampled and carries some write
+       driver leakage.
      - medium
-     - Standby entry is one idle cycle (CE = 0), then CLK stopped low. The
-       leakage bench starts from a write and clears the write enable as the
-       idle cycle does.
-     - standby_leakage; README section on standby
+     - Measure after the pair has settled, and print the bitline voltage
+       beside the current.
+     - leakage bench (see its notes in the README)
+   * - R4
+     - In back-to-back writes the new WWL rises one or two gate delays
+       before d_l passes the new data, so the new word first sees the old
+       data.
+     - low
+     - The final data is right because WWL stays high for the whole low
+       phase. The statement that the bitlines change only while every WWL
+       is low applies to the falling WWL, not the rising one.
+     - pattern rows, which write opposite data to neighbouring words
+   * - R5
+     - wwl_read_after_write could see the previous write's falling WWL or
+       coupling from RWL in layout.
+     - low
+     - The window starts 2 ns after the read's rising edge and covers the
+       read's low phase. Coupling is a layout matter.
+     - wwl_read_after_write. Layout not drawn yet (pending: core_layout).
+   * - R6
+     - The word-line race is raced for rden only if the idle cycle after the
+       read changes the address.
+     - low
+     - Already handled: the read bench idles at word 0 after reading word 15.
+     - race_wordline

@@ -22,18 +22,19 @@
 xblocks CLK RST_N CE WE A0 A1 A2 A3
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15
-+ VDD VDD VDD VDD VDD VDD VSS cahrow_blocks
++ VDD VDD VDD VDD VDD VDD VSS VSS cahrow_blocks
 .ends cahrow
 
 * ==============================================================================
 * Blocks with their own supplies
 * ==============================================================================
-* The energy testbench feeds each supply from its own source.
+* The energy testbench feeds each supply from its own source, and the leakage
+* testbench measures the cell source rail VSSC apart from VSS.
 
 .subckt cahrow_blocks CLK RST_N CE WE A0 A1 A2 A3
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15
-+ VDD_CTRL VDD_PHASE VDD_DEC VDD_CORE VDD_WDRV VDD_DOUT VSS
++ VDD_CTRL VDD_PHASE VDD_DEC VDD_CORE VDD_WDRV VDD_DOUT VSSC VSS
 
 xctrl CLK RST_N CE WE A0 A1 A2 A3
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
@@ -53,7 +54,7 @@ xcore wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 
 + wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15
 + wblb0 wblb1 wblb2 wblb3 wblb4 wblb5 wblb6 wblb7 wblb8 wblb9 wblb10 wblb11 wblb12 wblb13 wblb14 wblb15
 + pch_b so0 so1 so2 so3 so4 so5 so6 so7 so8 so9 so10 so11 so12 so13 so14 so15
-+ VDD_CORE VSS VSS cahrow_core
++ VDD_CORE VSSC VSS cahrow_core
 
 * Write drivers, one per column
 xw0 d_l0 wr_l wbl0 wblb0 VDD_WDRV VSS cahrow_wdrv

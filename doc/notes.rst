@@ -1,0 +1,119 @@
+.. ------------------------------------------------------------------------------
+.. notes.rst   Design notes, failures and their fixes
+.. ------------------------------------------------------------------------------
+
+====================
+Cahrow design notes
+====================
+
+1 Cell sizing from leakage
+==========================
+
+The cell was sized from the off current of each leakage path, measured on one
+device by a DC run at ff, 85 C and 1.2 V before any other sizing. The runs
+are made by ``make sizing`` (bench sizing, deck benches/sizing.sp). The
+currents in the table below are in nA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Device
+     - L 0.13 um
+     - L 0.2 um
+     - L 0.3 um
+   * - Pull-down, VDS = VDD
+     - NMOS W 0.15 um
+     - 0.50
+     - 1.51
+     - 3.36
+   * - Pull-down, VDS = VDD
+     - NMOS W 0.2 um
+     - 0.40
+     - 1.41
+     - 3.15
+   * - Pull-down, VDS = VDD
+     - NMOS W 0.3 um
+     - 0.50
+     - 1.68
+     - 3.55
+
+The other paths were measured at one length each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Device
+     - Current (nA)
+   * - Pull-up, VDS = VDD
+     - PMOS W 0.15 um, L 0.13 / 0.5 / 1.0 um
+     - 0.648 / 0.120 / 0.055
+   * - Access, VDS = VDD/2, WWL low
+     - NMOS L 0.13 um, W 0.3 / 0.4 / 0.5 um
+     - 0.334 / 0.422 / 0.522
+   * - Read stack, two devices off
+     - NMOS W 0.5 um, L 0.13 um
+     - 0.195
+
+NMOS leakage in this PDK rises with channel length at these lengths, so every
+NMOS of the cell stays at 0.13 um, and the 0.2 um pull-down leaks least
+because of the narrow-width effect. The pull-ups are made long (1.0 um),
+which also weakens them against the access devices for write margin. With
+access devices of W 0.4 um (W x L 0.052 um2) the four paths sum to 1.07 nA a
+bit, 0.27 uA for 256 bits, below the 1.5 nA budget and well below the 1.9 nA
+at which a standby source bias on VSSC would have been needed. No bias was
+designed.
+
+2 Column sizing
+===============
+
+The keeper and sense inverter were sized from DC runs at sf, -40 C and 0.9 V
+on one device each, with the read bitline forced to 0.45 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - Read stack current, three W 0.5 um devices on
+     - 16.2 uA
+   * - Keeper PMOS W 0.15 um, L 1.0 um
+     - 3.2 uA
+   * - Keeper PMOS W 0.15 um, L 2.0 um (chosen)
+     - 1.7 uA
+   * - Sense inverter trip, PMOS 1.0 um over NMOS 0.2 um
+     - 0.51 V
+
+The 2 um keeper stays below a tenth of the read current in the slow-NMOS,
+fast-PMOS corner, while it still supplies microamperes against a few
+nanoamperes of leakage from sixteen cells when hot.
+
+3 Failures and fixes
+====================
+
+Each design failure met so far is listed with its cause and its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 40 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The write word line of the next address could pulse in a read or
+       idle cycle after a write (found by reading the plan, before the
+       phase block was simulated).
+     - wren was made from CLK low and wr_l, and wr_l stays high for one
+       latch delay after the falling edge.
+     - wren is also gated by the registered wr_q. The read bench prints
+       wwl_peak_mv, held below 100 mV by the row wwl_read_after_write.
+   * - The committed xschem netlists differed between checkouts.
+     - xschem writes the absolute path of the schematic into the netlist.
+     - The Makefile drops that line.
+   * - The typical pattern run was stopped by its 30-minute limit.
+     - The SPARSE matrix solver and a maximum time step equal to the
+       0.1 ns print step.
+     - KLU is selected in the sign-off options and each macro deck sets a
+       0.5 ns maximum step. A 100 ns slice of the pattern took 315 s with
+       SPARSE, 225 s with KLU and 165 s with KLU and the 0.5 ns step.

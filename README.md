@@ -1,0 +1,100 @@
+# Cahrow
+
+Cahrow is a 256-bit single-port SRAM macro, 16 words of 16 bits, on IHP SG13G2 with sg13_lv devices. It stores the line coefficients of an image-sensor readout chip. It must read in 6 ns and keep its data at 0.9 V, because the chip's supply sags. The supply range is 0.9 to 1.32 V and the temperature range is -40 to 85 C.
+
+The bit cell is a 9T cell: a 6T latch written through two NMOS access devices, and a single-ended read port of three series NMOS devices. The top and middle read devices are gated by the read word line and the bottom one by the storage node, so a read never disturbs the latch and an unread cell leaks onto its read bitline through two off devices. Every row is one word, so there is no column multiplexer and no half-selected cell.
+
+## 1 Block diagram
+
+The data path is shown below.
+
+```
+ CLK RST_N CE WE A[3:0] D[15:0]
+   |    |   |  |    |      |
+ +-v----v---v--v----v------v--+  a_q, rd_q, wr_q, wr_l      d_l[15:0]
+ | cahrow_ctrl (SystemVerilog,|----------------------+   +--------------+
+ | kit standard cells)        |                      |   |              |
+ +-------------+--------------+                      |   |              |
+               |                                     |   |              |
+ +-------------v--------------+       +--------------v---v-----------+  |
+ | cahrow_phase: rden, wren,  |       | cahrow_wdrv x16: WBL, WBLB   |  |
+ | pch_b, le (RST_N gated)    |       | driven from wr_l, balanced   |  |
+ +------+--------------+------+       | otherwise                    |  |
+        | rden wren    | pch_b, le    +--------------+---------------+  |
+ +------v-----------+  |   +-------------------------v--------------+
+ | cahrow_decoder   |  |   | cahrow_core                            |
+ | predecode, row   | RWL[15:0], WWL[15:0]  16 x 16 cahrow_bitcell  |
+ | select, RWL and  |----->| 16 x cahrow_column: precharge, keeper, |
+ | WWL drivers      |      | sense inverter                         |
+ +------------------+      +-------------------+--------------------+
+                                               | so[15:0]
+                              +----------------v-----------+
+                              | cahrow_dout x16: latch     |---> Q[15:0]
+                              | with reset, output driver  |
+                              +----------------------------+
+```
+
+## 2 Results
+
+Every figure below comes from the schematic: the core is not drawn yet, so the rows that the Cahrow specification states on the extracted array are simulated on the core's schematic netlist with estimated wire loads. The run that made each figure is named beside it.
+
+RESULTS_TABLE
+
+Rows that are not met, and parts not built yet, are listed in signoff/pending, which CI prints.
+
+## 3 Usage
+
+The two commands are:
+
+| Command | Action |
+|---|---|
+| `make` | builds every view and runs the pattern bench at the typical corner |
+| `make check` | runs the tests, checks that the committed generated files equal fresh ones, and runs `signoff run` on every configuration in signoff/ |
+
+Continuous integration runs `.ci/run`, which installs the Debian packages that it uses and calls `make check`.
+
+The project needs these tools on the PATH: ngspice 45, xschem, Yosys, Icarus Verilog, tclsh with tcllib, and `signoff`, the sign-off command that judges the benches against the locked limits. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list. The IHP SG13G2 PDK must be under `PDK_ROOT` (default /opt/pdk).
+
+## 4 Pins
+
+The macro has one supply pair and synchronous inputs, listed in the following table.
+
+| Pin | Direction | Description |
+|---|---|---|
+| CLK | input | clock, inputs captured on the rising edge |
+| RST_N | input | asynchronous reset, active low, clears the read and write registers and Q and blocks every word line |
+| CE | input | chip enable, high for an access |
+| WE | input | high for a write, low for a read |
+| A[3:0] | input | word address |
+| D[15:0] | input | write data |
+| Q[15:0] | output | read data, held until the next read |
+| VDD, VSS | supply | 0.9 to 1.32 V |
+
+## 5 Operation
+
+The rising edge of CLK captures A, D, CE and WE. While CLK is high the address is decoded and every read bitline is precharged. While CLK is low the selected word line is driven. A read raises RWL, the selected cells discharge their read bitlines where they hold 1, and the sense inverters drive the output latches, which close at the next rising edge. A write raises WWL while the write drivers hold the data on WBL and WBLB.
+
+Write data and the write enable pass through latches that are transparent while CLK is low and open only in write cycles. The write word-line enable is the AND of CLK low, the registered write enable, the write-enable latch and RST_N. The registered enable is needed because the latch alone stays high for one latch delay after the falling edge of the cycle that follows a write.
+
+Standby is entered by clocking one idle cycle (CE low) and then stopping CLK low. The write drivers then release the write bitlines and balance each pair, and every read bitline stays precharged. If CLK is stopped high after a write, the write-enable latch keeps the bitlines driven to opposite rails and the array leaks more.
+
+## 6 Benches and CPU time
+
+Each bench is a plain ngspice deck in benches/. The macro benches drive every input through kit buffers with 0.1 ns source edges and load each Q with 10 fF. The CPU time of one run of each bench on this machine is given in the following table.
+
+CPU_TABLE
+
+## 7 Sources
+
+The sources are listed in the following table.
+
+| Path | Contents |
+|---|---|
+| cells/ | xschem leaf cells (bit cell and read column) and their generated netlists |
+| spice/ | hand-written SPICE blocks, the macro, the core netlist with its generator, the control netlist generated from the RTL |
+| rtl/ | control logic in SystemVerilog |
+| synth/ | Yosys script and the netlist writer for the control logic |
+| benches/ | ngspice decks, cycle files with their generated stimuli, and the measurement scripts |
+| tests/ | tests of the measurement scripts and the control logic |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| doc/ | design review table and design notes |
