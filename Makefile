@@ -42,8 +42,9 @@ benches/leakage.ic: benches/leakage_ic.tcl
 test: views
 	tclsh tests/all.tcl
 
-# Committed views must equal the ones just built
-generated: views
+# Committed views must equal the ones built afresh
+generated:
+	$(MAKE) -B views
 	git diff --exit-code --stat -- $(GENERATED) $(CYCLES:.cycles=.expect)
 
 signoff: views

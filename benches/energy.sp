@@ -63,6 +63,7 @@ foreach block ctrl phase dec core wdrv dout
   echo {$block}_pj = $&block_pj
 end
 echo "read_pj = $&read_pj"
+rusage time
 .endc
 
 .end

@@ -158,6 +158,7 @@ let keeper_current_ua = -1e6 * keeper_at_trip
 echo "trip_v = $&trip_v"
 echo "read_current_ua = $&read_current_ua"
 echo "keeper_current_ua = $&keeper_current_ua"
+rusage time
 .endc
 
 .end

@@ -7,13 +7,9 @@
 # ==============================================================================
 # Geometry and wire loads
 # ==============================================================================
-# Wire capacitance is an estimate from the SG13G2 Process Specification (section
-# 2.16, layer thickness values, and section 2.17, parasitic capacitances). A
-# minimum-width (0.2 um) Metal2 or Metal3 line has 2 x 0.2 um x 68 aF/um2 of
-# area capacitance to the layers above and below (27 aF/um), and about
-# 2 x 4.1 x 8.85 aF/um x 0.49 um / 0.21 um of side capacitance to its two
-# neighbours at minimum space (169 aF/um). Fringe is left out, since the
-# neighbours are not at minimum space everywhere, so 0.2 fF/um is used.
+# Every word line and bitline gets 0.2 fF/um of wire, an estimate for a
+# minimum-width Metal2 or Metal3 line with neighbours at minimum space on both
+# sides. It stands until the drawn core is extracted.
 
 set words       16
 set bits        16
