@@ -117,3 +117,15 @@ Each design failure met so far is listed with its cause and its fix.
      - KLU is selected in the sign-off options and each macro deck sets a
        0.5 ns maximum step. A 100 ns slice of the pattern took 315 s with
        SPARSE, 225 s with KLU and 165 s with KLU and the 0.5 ns step.
+   * - Read energy is 2.37 pJ at tt, 1.2 V, 27 C against 2 pJ (bench
+       energy, run build/sim-energy). The output block alone takes
+       0.89 pJ.
+     - The output latches open with the read enable, while every sense
+       output is still low, so each Q that reads 1 after a 1 falls and
+       rises again in every read (design review R1).
+     - Not fixed yet. The planned fix opens the output latches from a
+       replica column whose cells always read 1, so that a latch opens
+       only once its bitline can have been discharged. It changes the
+       core and needs its own design review. read_energy stands in
+       signoff/pending.
+

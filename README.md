@@ -4,6 +4,8 @@ Cahrow is a 256-bit single-port SRAM macro, 16 words of 16 bits, on IHP SG13G2 w
 
 The bit cell is a 9T cell: a 6T latch written through two NMOS access devices, and a single-ended read port of three series NMOS devices. The top and middle read devices are gated by the read word line and the bottom one by the storage node, so a read never disturbs the latch and an unread cell leaks onto its read bitline through two off devices. Every row is one word, so there is no column multiplexer and no half-selected cell.
 
+The cell and the write-bitline balancing follow S. Lin, Y.-B. Kim and F. Lombardi, "Design and Analysis of a 32nm PVT Tolerant CMOS SRAM Cell for Low Leakage and High Stability" (Elsevier journal article), sized afresh for SG13G2 from the leakage and margin runs in doc/notes.rst.
+
 ## 1 Block diagram
 
 The data path is shown below.
