@@ -205,7 +205,10 @@ each or the part that is still open.
      - medium
      - Measure after the pair has settled, and print the bitline voltage
        beside the current.
-     - leakage bench (see its notes in the README)
+     - Open (pending: standby_settled). The leakage bench averages the
+       VSSC current from 80 to 180 ns after the clock stops, with the
+       balanced pair near 0.55 V. The drift over microseconds has not been
+       simulated.
    * - R4
      - In back-to-back writes the new WWL rises one or two gate delays
        before d_l passes the new data, so the new word first sees the old

@@ -128,4 +128,21 @@ Each design failure met so far is listed with its cause and its fix.
        only once its bitline can have been discharged. It changes the
        core and needs its own design review. read_energy stands in
        signoff/pending.
-
+   * - Transient runs stopped with "timestep too small" next to the kit
+       buffer that drives CLK: the read bench at fs, -40 C, 1.32 V, 2.6 ns
+       into the run, with KLU and a relative tolerance of 1e-4, and the
+       pattern bench at sf, -40 C, 0.9 V, 15.5 ns into the run, with a
+       relative tolerance of 1e-3 (whole sign-off runs in
+       build/signoff/cahrow).
+     - A convergence failure of the transient while the buffer input is
+       static. Neither a node shunt of 1e12 ohm, a smaller gmin, a larger
+       iteration limit (itl4 of 50 or 100) nor a second-order Gear method
+       removed it.
+     - The options are KLU, Gear, a relative tolerance of 1e-3, a charge
+       tolerance of 1e-16 and a truncation-error factor of 0.15. With them
+       the first 30 ns of the failing read run and the first 25 ns of the
+       failing pattern run completed. At tt, 1.2 V, 27 C the read figures
+       moved as follows from KLU with 1e-4 to KLU with 1e-3 alone: access
+       0.643 to 0.634 ns, word-line margin 165.8 to 180.6 ps, latch margin
+       370.4 to 379.1 ps, write hold margin 198.2 to 209.3 ps, standby
+       leakage at ff 0.2921 to 0.2933 uA.
