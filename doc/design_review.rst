@@ -111,7 +111,8 @@ part not built yet stands in signoff/pending until that part exists.
      - One pattern run may take 21 to 40 CPU minutes.
      - medium
      - The tt pattern run is timed and every bench's CPU time is recorded.
-     - CPU time table in the README
+     - CPU time table in the README. The whole CI run is well above the
+       30-minute aim (pending: ci_time).
    * - B5
      - The sense trip is not at mid-rail at ss, -40 C, 0.9 V.
      - low
@@ -143,7 +144,11 @@ table gives each case as it applies to the circuit now built.
      - cahrow_phase also takes the registered wr_q, and wren is
        !CLK & wr_q & wr_l & RST_N. The write drivers keep wr_l alone.
      - wwl_read_after_write (read bench, wwl_peak_mv at most 100 mV) at
-       every corner, 0.9 and 1.32 V, -40 and 85 C
+       every corner, 0.9 and 1.32 V, -40 and 85 C. A copy with the wr_q
+       input of the wren gate tied high was run through the read bench at
+       tt, 1.2 V, 27 C: WWL15 rose to 1.23 V at 90.8 ns, in the read that
+       follows the write of 0x0000 to word 0, and word 15 then read back
+       as 0x0000. With the fix the peak is 1.6 mV there.
    * - S2
      - The routed control netlist, with its clock tree, is never simulated
        at 0.9 V, so a late latch clock could pass every row.

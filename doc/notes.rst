@@ -101,13 +101,16 @@ Each design failure met so far is listed with its cause and its fix.
    * - Failure
      - Cause
      - Fix
-   * - The write word line of the next address could pulse in a read or
-       idle cycle after a write (found by reading the plan, before the
-       phase block was simulated).
+   * - The write word line of the next address pulses in a read or idle
+       cycle after a write. Found by reading the plan, then shown on a
+       copy of the macro without the fix: in the read bench at tt, 1.2 V,
+       27 C, WWL15 reached 1.23 V in the read of word 15 that follows the
+       write of 0x0000 to word 0, and word 15 read back as 0x0000.
      - wren was made from CLK low and wr_l, and wr_l stays high for one
        latch delay after the falling edge.
      - wren is also gated by the registered wr_q. The read bench prints
-       wwl_peak_mv, held below 100 mV by the row wwl_read_after_write.
+       wwl_peak_mv, held below 100 mV by the row wwl_read_after_write
+       (1.6 mV at tt, 1.2 V, 27 C with the fix).
    * - The committed xschem netlists differed between checkouts.
      - xschem writes the absolute path of the schematic into the netlist.
      - The Makefile drops that line.

@@ -40,7 +40,28 @@ The data path is shown below.
 
 Every figure below comes from the schematic: the core is not drawn yet, so the rows that the Cahrow specification states on the extracted array are simulated on the core's schematic netlist with estimated wire loads. The run that made each figure is named beside it.
 
-RESULTS_TABLE
+The figures in the following table come from the whole sign-off run of 2026-12-24 at 22:02 (`signoff run signoff/cahrow.toml`, report in build/signoff/cahrow, solver options KLU, Gear and a relative tolerance of 1e-4). Rows with more than one point give the worst point.
+
+| Row | Figure | Limit | Result | Worst at | Status |
+|---|---|---|---|---|---|
+| function_typical | pattern bits correct | 288 | 288 | tt, 1.2 V | met |
+| pattern_0v9 | pattern bits correct | 288 | 288 at every corner | every corner, 0.9 V | met |
+| read_access | read access time | at most 6 ns | 2.55 ns | ss, 0.9 V, -40 C | met |
+| hold_snm | hold SNM, mean minus 3 sigma of 30 samples | at least 150 mV | 276 mV | ff, 0.9 V, 85 C | met |
+| write_margin | write margin, mean minus 3 sigma of 30 samples | at least 100 mV | 256 mV | ss, 0.9 V, -40 C | met |
+| standby_leakage | array standby current | at most 0.5 uA | 0.292 uA | ff, 1.2 V, 85 C | met |
+| read_energy | energy per 16-bit read | at most 2 pJ | 2.37 pJ | tt, 1.2 V, 27 C | not met |
+| keeper_hold | lowest RBL minus sense trip | at least 0 mV | 393 mV | ff, 0.9 V, 85 C | met |
+| retention_0v7 (stretch) | states held by every sample | 2 | 2 in all 30 samples | ss, 0.7 V, 0 C | met |
+| address_map | march bits correct | 256 | 256 | tt, 1.2 V | met |
+| reset_midcycle | word 0 bits correct after reset | 16 | 16 at every corner | every corner, 0.9 V | met |
+| race_wordline | word-line enable margin | at least 50 ps | 109 ps | ff, 1.32 V, -40 C | met at 19 of 20 points |
+| race_latch | output latch margin | at least 50 ps | 227 ps | ff, 1.32 V, -40 C | met at 19 of 20 points |
+| race_write | write latch hold margin | at least 50 ps | 133 ps | ff, 1.32 V, -40 C | met at 19 of 20 points |
+| wwl_read_after_write | highest WWL in the read after a write | at most 100 mV | 2.0 mV | ff, 1.32 V, 85 C | met at 19 of 20 points |
+| model_agreement, logic, reset and flow rows | | | not built | | pending |
+
+The read bench at fs, 1.32 V, -40 C stopped with a time-step failure in that run, so the four read rows were measured at 19 of their 20 points there. doc/notes.rst gives the failure and the solver options chosen since, with which CI now runs.
 
 Rows that are not met, and parts not built yet, are listed in signoff/pending, which CI prints.
 
@@ -84,7 +105,19 @@ Standby is entered by clocking one idle cycle (CE low) and then stopping CLK low
 
 Each bench is a plain ngspice deck in benches/. The macro benches drive every input through kit buffers with 0.1 ns source edges and load each Q with 10 fF. The CPU time of one run of each bench on this machine is given in the following table.
 
-CPU_TABLE
+| Bench | Runs in CI | CPU time per run | Run |
+|---|---|---|---|
+| pattern | 6 | 1604 to 1832 s | whole sign-off run of 22:02 |
+| read | 20 | 284 to 354 s | whole sign-off run of 22:02 |
+| resetcycle | 5 | 261 to 312 s | whole sign-off run of 22:02 |
+| energy | 1 | 316 s | whole sign-off run of 22:02 |
+| keeper | 4 | 89 to 132 s | single runs at ff and fs, SPARSE solver |
+| leakage | 1 | 319 s | single run at ff, SPARSE solver |
+| march | 1 | about 24 min | single run at tt, read from the process table |
+| snm, wm | 300 each | a few seconds | not logged |
+| retention | 30 | a few seconds | not logged |
+
+The whole sign-off run of 22:02 took 54 minutes on 8 cores, against an aim of 30 minutes for CI. With the solver options that CI now uses, the read bench takes about 735 to 962 s a run (CI run of 23:12).
 
 ## 7 Sources
 
