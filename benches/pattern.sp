@@ -6,6 +6,13 @@ Cahrow pattern testbench
 
 .include ../spice/cahrow.spice
 .include pattern.stim
+* Every cell starts holding 0 (benches/cell_ic.tcl). The run skips the
+* operating point (uic) and starts as a power-up with the supplies on: the
+* operating point left every cell at its metastable point, and with the cell
+* .ic lines it had not converged after 9 minutes at 1.32 V and -40 C. Reset is
+* held for the first 35 ns and the clock stays low for the first 20 ns, so
+* every other node settles before the first edge.
+.include powerup.ic
 
 * ==============================================================================
 * Supplies and macro
@@ -37,7 +44,7 @@ cq13 q13 vss 10f
 cq14 q14 vss 10f
 cq15 q15 vss 10f
 
-.tran 0.1n 760n 0 0.5n
+.tran 0.1n 760n 0 0.5n uic
 
 * ==============================================================================
 * Run and write Q for the compare

@@ -9,6 +9,13 @@ Cahrow read testbench
 
 .include ../spice/cahrow.spice
 .include read.stim
+* Every cell starts holding 0 (benches/cell_ic.tcl). The run skips the
+* operating point (uic) and starts as a power-up with the supplies on: the
+* operating point left every cell at its metastable point, and with the cell
+* .ic lines it had not converged after 9 minutes at 1.32 V and -40 C. Reset is
+* held for the first 35 ns and the clock stays low for the first 20 ns, so
+* every other node settles before the first edge.
+.include powerup.ic
 .csparam supply={vdd}
 
 * ==============================================================================
@@ -57,7 +64,7 @@ xcell vdd vdd wbl_cell wblb_cell rbl_cell vdd vss vss cahrow_bitcell
 rwbl wbl_cell vdd 1k
 rwblb wblb_cell vss 1k
 
-.tran 0.02n 140n 0 0.2n
+.tran 0.02n 140n 0 0.2n uic
 
 .control
 save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)

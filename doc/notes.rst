@@ -136,16 +136,21 @@ Each design failure met so far is listed with its cause and its fix.
        into the run, with KLU and a relative tolerance of 1e-4, and the
        pattern bench at sf, -40 C, 0.9 V, 15.5 ns into the run, with a
        relative tolerance of 1e-3 (whole sign-off runs in
-       build/signoff/cahrow).
-     - A convergence failure of the transient while the buffer input is
-       static. Neither a node shunt of 1e12 ohm, a smaller gmin, a larger
-       iteration limit (itl4 of 50 or 100) nor a second-order Gear method
-       removed it.
-     - The options are KLU, Gear, a relative tolerance of 1e-3, a charge
-       tolerance of 1e-16 and a truncation-error factor of 0.15. With them
-       the first 30 ns of the failing read run and the first 25 ns of the
-       failing pattern run completed. At tt, 1.2 V, 27 C the read figures
-       moved as follows from KLU with 1e-4 to KLU with 1e-3 alone: access
-       0.643 to 0.634 ns, word-line margin 165.8 to 180.6 ps, latch margin
-       370.4 to 379.1 ps, write hold margin 198.2 to 209.3 ps, standby
-       leakage at ff 0.2921 to 0.2933 uA.
+       build/signoff/cahrow). Neither a node shunt of 1e12 ohm, a smaller
+       gmin, a larger iteration limit (itl4 of 50 or 100), a second-order
+       Gear method nor a tighter charge tolerance and truncation factor
+       removed it for every corner.
+     - The operating point left all 256 cells at their metastable point
+       (q near 0.39 V at sf, 0.9 V), and they resolved together a few
+       nanoseconds into the run. A raw dump of the failing pattern run
+       showed the cells' q nodes moving most just before the failure; the
+       buffer was only where the step control gave up. With .ic lines on
+       the cells the operating point at fs, 1.32 V, -40 C had not
+       converged after 9 minutes (direct iteration, then dynamic and true
+       gmin stepping), and skipping gmin stepping left it in source
+       stepping and then in ngspice's transient operating point.
+     - benches/cell_ic.tcl writes powerup.ic, which starts every cell
+       holding 0, and the macro benches start their transient with uic,
+       as a power-up with reset held and the clock low for 20 ns. The
+       first 5 ns at fs, 1.32 V, -40 C then take 14 s. The options are
+       back to KLU, Gear and a relative tolerance of 1e-4.

@@ -61,7 +61,7 @@ The figures in the following table come from the whole sign-off run of 2026-12-2
 | wwl_read_after_write | highest WWL in the read after a write | at most 100 mV | 2.0 mV | ff, 1.32 V, 85 C | met at 19 of 20 points |
 | model_agreement, logic, reset and flow rows | | | not built | | pending |
 
-The read bench at fs, 1.32 V, -40 C stopped with a time-step failure in that run, so the four read rows were measured at 19 of their 20 points there. doc/notes.rst gives the failure and the solver options chosen since, with which CI now runs.
+The read bench at fs, 1.32 V, -40 C stopped with a time-step failure in that run, so the four read rows were measured at 19 of their 20 points there. The cause was the operating point, which left every cell at its metastable point (doc/notes.rst). The macro benches now start every cell holding 0 and skip the operating point, and `signoff sim signoff/cahrow.toml read` of 2026-12-25 01:33 met all five read rows at all 20 points, with the same worst figures as in the table.
 
 Rows that are not met, and parts not built yet, are listed in signoff/pending, which CI prints.
 
@@ -117,7 +117,7 @@ Each bench is a plain ngspice deck in benches/. The macro benches drive every in
 | snm, wm | 300 each | a few seconds | not logged |
 | retention | 30 | a few seconds | not logged |
 
-The whole sign-off run of 22:02 took 54 minutes on 8 cores, against an aim of 30 minutes for CI. With the solver options that CI now uses, the read bench takes about 735 to 962 s a run (CI run of 23:12).
+The whole sign-off run of 22:02 took 54 minutes on 8 cores, against an aim of 30 minutes for CI. With the cells set at power-up, the read bench took 266 to 442 s a run (`signoff sim` of the read bench at its 20 points, 2026-12-25 01:33, five runs at a time).
 
 ## 7 Sources
 
@@ -129,7 +129,7 @@ The sources are listed in the following table.
 | spice/ | hand-written SPICE blocks, the macro, the core netlist with its generator, the control netlist generated from the RTL |
 | rtl/ | control logic in SystemVerilog |
 | synth/ | Yosys script and the netlist writer for the control logic |
-| benches/ | ngspice decks, cycle files with their generated stimuli, and the measurement scripts |
+| benches/ | ngspice decks, cycle files with their generated stimuli, the generated initial cell states with their generator, and the measurement scripts |
 | tests/ | tests of the measurement scripts and the control logic |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | design review table and design notes |
