@@ -11,7 +11,7 @@ CYCLES   := $(wildcard benches/*.cycles)
 STIMULI  := $(CYCLES:.cycles=.stim)
 NETLISTS := cells/cahrow_bitcell.spice cells/cahrow_column.spice
 GENERATED := $(NETLISTS) spice/cahrow_core.spice spice/cahrow_ctrl.spice $(STIMULI) \
-             benches/leakage.ic benches/powerup.ic
+             benches/leakage.ic benches/powerup.ic benches/powerup_blocks.ic
 
 .PHONY: all views test check signoff generated sizing clean
 
@@ -33,7 +33,7 @@ include synth/synth.mk
 benches/%.stim: benches/%.cycles benches/vectors.tcl
 	tclsh benches/vectors.tcl $<
 
-benches/leakage.ic benches/powerup.ic &: benches/cell_ic.tcl
+benches/leakage.ic benches/powerup.ic benches/powerup_blocks.ic &: benches/cell_ic.tcl
 	tclsh benches/cell_ic.tcl
 
 # ==============================================================================

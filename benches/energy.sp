@@ -15,7 +15,7 @@ Cahrow read energy testbench
 * .ic lines it had not converged after 9 minutes at 1.32 V and -40 C. Reset is
 * held for the first 35 ns and the clock stays low for the first 20 ns, so
 * every other node settles before the first edge.
-.include powerup.ic
+.include powerup_blocks.ic
 
 * ==============================================================================
 * One supply per block

@@ -154,3 +154,14 @@ Each design failure met so far is listed with its cause and its fix.
        as a power-up with reset held and the clock low for 20 ns. The
        first 5 ns at fs, 1.32 V, -40 C then take 14 s. The options are
        back to KLU, Gear and a relative tolerance of 1e-4.
+   * - The energy bench gave no read energy in a whole sign-off run after
+       the power-up states were added: ngspice stopped at an ".ic syntax
+       error". Because read_energy stands in signoff/pending, the run
+       still ended SIGNOFF OPEN, and the error showed only in the row's
+       status.
+     - powerup.ic names the cells through xdut.xblocks.xcore, the path in
+       the macro cahrow. The energy bench instantiates cahrow_blocks
+       directly, with one supply a block, so its cells are at
+       xdut.xcore and the named nodes did not exist.
+     - benches/cell_ic.tcl also writes powerup_blocks.ic with the
+       energy bench's paths, and the energy bench includes that file.
