@@ -40,7 +40,7 @@ The data path is shown below.
 
 Every figure below comes from the schematic: the core is not drawn yet, so the rows that the Cahrow specification states on the extracted array are simulated on the core's schematic netlist with estimated wire loads. The run that made each figure is named beside it.
 
-The figures in the following table come from the whole sign-off run of 2026-12-24 at 22:02 (`signoff run signoff/cahrow.toml`, report in build/signoff/cahrow, solver options KLU, Gear and a relative tolerance of 1e-4). Rows with more than one point give the worst point.
+The figures in the following table come from the CI run of 2026-12-25 at 03:16 on a clean clone of commit d0e8eff (`.ci/run`, whose `signoff run signoff/cahrow.toml` wrote its report to build/signoff/cahrow; solver options KLU, Gear and a relative tolerance of 1e-4). Rows with more than one point give the worst point, and every row was measured at all of its points.
 
 | Row | Figure | Limit | Result | Worst at | Status |
 |---|---|---|---|---|---|
@@ -55,13 +55,13 @@ The figures in the following table come from the whole sign-off run of 2026-12-2
 | retention_0v7 (stretch) | states held by every sample | 2 | 2 in all 30 samples | ss, 0.7 V, 0 C | met |
 | address_map | march bits correct | 256 | 256 | tt, 1.2 V | met |
 | reset_midcycle | word 0 bits correct after reset | 16 | 16 at every corner | every corner, 0.9 V | met |
-| race_wordline | word-line enable margin | at least 50 ps | 109 ps | ff, 1.32 V, -40 C | met at 19 of 20 points |
-| race_latch | output latch margin | at least 50 ps | 227 ps | ff, 1.32 V, -40 C | met at 19 of 20 points |
-| race_write | write latch hold margin | at least 50 ps | 133 ps | ff, 1.32 V, -40 C | met at 19 of 20 points |
-| wwl_read_after_write | highest WWL in the read after a write | at most 100 mV | 2.0 mV | ff, 1.32 V, 85 C | met at 19 of 20 points |
+| race_wordline | word-line enable margin | at least 50 ps | 109 ps | ff, 1.32 V, -40 C | met at all 20 points |
+| race_latch | output latch margin | at least 50 ps | 227 ps | ff, 1.32 V, -40 C | met at all 20 points |
+| race_write | write latch hold margin | at least 50 ps | 133 ps | ff, 1.32 V, -40 C | met at all 20 points |
+| wwl_read_after_write | highest WWL in the read after a write | at most 100 mV | 2.0 mV | ff, 1.32 V, 85 C | met at all 20 points |
 | model_agreement, logic, reset and flow rows | | | not built | | pending |
 
-The read bench at fs, 1.32 V, -40 C stopped with a time-step failure in that run, so the four read rows were measured at 19 of their 20 points there. The cause was the operating point, which left every cell at its metastable point (doc/notes.rst). The macro benches now start every cell holding 0 and skip the operating point, and `signoff sim signoff/cahrow.toml read` of 2026-12-25 01:33 met all five read rows at all 20 points, with the same worst figures as in the table.
+read_energy is not met. The output latches open while every sense output is still low, so each Q that reads 1 falls and rises again in every read, and the output block alone takes 0.89 pJ (doc/notes.rst, design review R1). The planned fix, a latch enable timed by a replica column, changes the core and has not been built.
 
 Rows that are not met, and parts not built yet, are listed in signoff/pending, which CI prints.
 
@@ -103,21 +103,21 @@ Standby is entered by clocking one idle cycle (CE low) and then stopping CLK low
 
 ## 6 Benches and CPU time
 
-Each bench is a plain ngspice deck in benches/. The macro benches drive every input through kit buffers with 0.1 ns source edges and load each Q with 10 fF. The CPU time of one run of each bench on this machine is given in the following table.
+Each bench is a plain ngspice deck in benches/. The macro benches drive every input through kit buffers with 0.1 ns source edges and load each Q with 10 fF. The time of one run of each bench on this machine is given in the following table.
 
-| Bench | Runs in CI | CPU time per run | Run |
+| Bench | Runs in CI | Analysis time per run | Run |
 |---|---|---|---|
-| pattern | 6 | 1604 to 1832 s | whole sign-off run of 22:02 |
-| read | 20 | 284 to 354 s | whole sign-off run of 22:02 |
-| resetcycle | 5 | 261 to 312 s | whole sign-off run of 22:02 |
-| energy | 1 | 316 s | whole sign-off run of 22:02 |
-| keeper | 4 | 89 to 132 s | single runs at ff and fs, SPARSE solver |
-| leakage | 1 | 319 s | single run at ff, SPARSE solver |
-| march | 1 | about 24 min | single run at tt, read from the process table |
+| pattern | 6 | 1351 to 1568 s | CI run of 03:16 |
+| read | 20 | 239 to 383 s | CI run of 03:16 |
+| resetcycle | 5 | 241 to 290 s | CI run of 03:16 |
+| march | 1 | 1330 s | CI run of 03:16 |
+| energy | 1 | 279 s | CI run of 03:16 |
+| leakage | 1 | 206 s | CI run of 03:16 |
+| keeper | 4 | 108 to 122 s | CI run of 03:16 |
 | snm, wm | 300 each | a few seconds | not logged |
 | retention | 30 | a few seconds | not logged |
 
-The whole sign-off run of 22:02 took 54 minutes on 8 cores, against an aim of 30 minutes for CI. With the cells set at power-up, the read bench took 266 to 442 s a run (`signoff sim` of the read bench at its 20 points, 2026-12-25 01:33, five runs at a time).
+Each figure is the total analysis time that ngspice printed in the run's log. The whole CI run of 03:16 took 48 minutes of real time and 309 CPU minutes on 8 cores. The aim for CI is 30 minutes, so the row ci_time stands in signoff/pending.
 
 ## 7 Sources
 
