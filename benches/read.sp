@@ -9,12 +9,8 @@ Cahrow read testbench
 
 .include ../spice/cahrow.spice
 .include read.stim
-* Every cell starts holding 0 (benches/cell_ic.tcl). The run skips the
-* operating point (uic) and starts as a power-up with the supplies on: the
-* operating point left every cell at its metastable point, and with the cell
-* .ic lines it had not converged after 9 minutes at 1.32 V and -40 C. Reset is
-* held for the first 35 ns and the clock stays low for the first 20 ns, so
-* every other node settles before the first edge.
+* Every cell starts holding 0, and the run skips the operating point (uic):
+* the reason is given in benches/cell_ic.tcl.
 .include powerup.ic
 .csparam supply={vdd}
 
