@@ -14,6 +14,8 @@ GENERATED := $(NETLISTS) spice/cahrow_core.spice spice/cahrow_ctrl.spice $(STIMU
              benches/leakage.ic benches/powerup.ic benches/powerup_blocks.ic
 
 .PHONY: all views test check signoff generated sizing clean
+.PHONY: crossings
+.PHONY: layout layout-rules layout-picture
 
 # ==============================================================================
 # Typical pattern
@@ -24,7 +26,7 @@ all: views
 # ==============================================================================
 # Views
 # ==============================================================================
-views: $(GENERATED)
+views: $(GENERATED) layout
 
 include cells/netlist.mk
 include spice/core.mk
@@ -53,13 +55,43 @@ signoff: views
 	    signoff run $$config || exit 1; \
 	done
 
-check: test generated signoff
+check: test generated layout-rules signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
 # Leakage paths of one cell for the sizes considered, ff, 85 C, 1.2 V
 sizing:
 	signoff sim signoff/cahrow.toml sizing --corner ff --samples 0 --at vdd=1.2 --at temp=85 --out build/sizing -j 1
+
+# Crossing runs outside CI: the pattern at 1.32 V at the fast and skewed
+# corners, cold and hot, and the read bench at the slow corner and 27 C
+crossings:
+	for corner in ff sf fs; do \
+	    for temp in -40 85; do \
+	        signoff sim signoff/cahrow.toml pattern --corner $$corner --at vdd=1.32 --at temp=$$temp \
+	            --out build/crossings/pattern_$${corner}_1v32_$$temp -j 1; \
+	    done; \
+	done
+	signoff sim signoff/cahrow.toml read --corner ss --at vdd=0.9 --at temp=27 \
+	    --out build/crossings/read_ss_0v9_27 -j 1
+
+# ==============================================================================
+# Core layout
+# ==============================================================================
+# The GDS of the core and of its leaf cells. LVS compares the core with the
+# typed netlist, spice/cahrow_core.spice.
+
+layout: build/layout/cahrow_core.gds
+
+build/layout/cahrow_core.gds build/layout/cahrow_bitcell.gds build/layout/cahrow_column.gds &: layout/cahrow_core.py
+	$${PYTHON_EXE:-python3} layout/cahrow_core.py build/layout
+
+# LU.b and wide-metal spacing of the core, by the project's own script
+layout-rules: build/layout/cahrow_core.gds
+	$${PYTHON_EXE:-python3} layout/rules.py $<
+
+layout-picture: build/layout/cahrow_core.gds
+	$${PYTHON_EXE:-python3} layout/picture.py $< doc/cahrow_core_layout.png
 
 clean:
 	rm -rf build

@@ -19,19 +19,26 @@
 
 set here [file dirname [info script]]
 
-# Lines for the 256 cells of the core instance core, with q and qb given
+# Lines for the 256 cells of the core instance core, with q and qb given,
+# and for its 16 replica cells, which always hold 1. The benches simulate the
+# extracted core, whose netlist is flat, so a cell's node xr0c0/q is named
+# xr0c0_q there.
 proc cell_lines {channel core q qb} {
     for {set row 0} {$row < 16} {incr row} {
         for {set column 0} {$column < 16} {incr column} {
             set cell $core.xr${row}c$column
-            puts $channel ".ic v($cell.q)=$q v($cell.qb)=$qb"
+            puts $channel ".ic v(${cell}_q)=$q v(${cell}_qb)=$qb"
         }
+    }
+    for {set row 0} {$row < 16} {incr row} {
+        set cell $core.xr${row}rep
+        puts $channel ".ic v(${cell}_q)={vdd} v(${cell}_qb)=0"
     }
 }
 
 # File, then each core instance with its q and qb
 foreach {file cores} {
-    leakage.ic        {xzero.xcore 0 {{vdd}} xone.xcore {{vdd}} 0}
+    leakage.ic        {xzero 0 {{vdd}} xone {{vdd}} 0}
     powerup.ic        {xdut.xblocks.xcore 0 {{vdd}}}
     powerup_blocks.ic {xdut.xcore 0 {{vdd}}}
 } {

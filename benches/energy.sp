@@ -1,11 +1,12 @@
 Cahrow read energy testbench
 
 * ------------------------------------------------------------------------------
-* energy.sp   Energy per 16-bit read, block by block
+* energy.sp   Energy of each read, block by block
 * ------------------------------------------------------------------------------
-* Word 3 is written with 0xFFFF and read six times back to back. Energy is
-* taken over the last four reads (100 to 180 ns), each of which discharges
-* 16 bitlines.
+* Falling edges start the reads at 90, 110, 130, 150 and 170 ns (words 5, 3,
+* 3, 5, 3). Each read is integrated over 20 ns from its own falling edge, so
+* the precharge that restores its bitlines at the next rising edge is in its
+* window.
 
 .include ../spice/cahrow.spice
 .include energy.stim
@@ -48,24 +49,68 @@ cq13 q13 vss 10f
 cq14 q14 vss 10f
 cq15 q15 vss 10f
 
-.tran 0.05n 180n 0 0.5n uic
+.tran 0.05n 190n 0 0.5n uic
 
 * ==============================================================================
-* Energy over four reads
+* Energy of each read
 * ==============================================================================
 .csparam supply={vdd}
 
 .control
 save i(vctrl) i(vphase) i(vdec) i(vcore) i(vwdrv) i(vdout)
++ v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
++ v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 run
-let read_pj = 0
-foreach block ctrl phase dec core wdrv dout
-  meas tran charge integ i(v$block) from=100n to=180n
-  let block_pj = -1e12 * charge * supply / 4
-  let read_pj = read_pj + block_pj
-  echo {$block}_pj = $&block_pj
+
+compose starts values 90e-9 110e-9 130e-9 150e-9 170e-9
+compose words values 0 1 1 0 1
+let half = supply / 2
+let worst_pj = 0
+let worst_start = starts[0]
+let bits_wrong = 0
+foreach number 1 2 3 4 5
+  let read = $number - 1
+  let start = starts[read]
+  let stop = start + 20e-9
+
+  * Word read, sampled just before the next rising edge
+  let sample = start + 9.8e-9
+  foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let level = -1
+    meas tran level find v(q$bit) at=$&sample
+    if (level > half) ne words[read]
+      let bits_wrong = bits_wrong + 1
+    end
+  end
+
+  * Charge is reset to a failing value before each measure
+  let read_pj = 0
+  foreach block ctrl phase dec core wdrv dout
+    let charge = -1
+    meas tran charge integ i(v$block) from=$&start to=$&stop
+    let read_pj = read_pj - 1e12 * charge * supply
+  end
+  echo "read{$number}_pj = $&read_pj"
+  if read_pj > worst_pj
+    let worst_pj = read_pj
+    let worst_start = start
+  end
 end
-echo "read_pj = $&read_pj"
+
+* Blocks in the worst read
+let stop = worst_start + 20e-9
+foreach block ctrl phase dec core wdrv dout
+  let charge = -1
+  meas tran charge integ i(v$block) from=$&worst_start to=$&stop
+  let block_pj = -1e12 * charge * supply
+  echo "{$block}_pj = $&block_pj"
+end
+
+* A wrong word voids the figure
+echo "bits_wrong = $&bits_wrong"
+if bits_wrong = 0
+  echo "read_pj = $&worst_pj"
+end
 rusage time
 .endc
 

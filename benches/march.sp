@@ -40,7 +40,10 @@ cq13 q13 vss 10f
 cq14 q14 vss 10f
 cq15 q15 vss 10f
 
-.tran 0.1n 680n 0 0.5n uic
+* A bit compare, so the looser tolerance halves the run. At reltol 1e-3 and
+* 1e-4 the bits and the read margin were equal at tt and at ss, 0.9 V, -40 C.
+.option reltol=1e-3
+.tran 0.1n {tstop} 0 0.5n uic
 
 * ==============================================================================
 * Run and write Q for the compare

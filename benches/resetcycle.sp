@@ -1,7 +1,7 @@
 Cahrow reset in mid-cycle testbench
 
 * ------------------------------------------------------------------------------
-* resetcycle.sp   Reset in a write's low phase spares word 0
+* resetcycle.sp   Reset in a write spares the words stored and written
 * ------------------------------------------------------------------------------
 
 .include ../spice/cahrow.spice
@@ -40,7 +40,9 @@ cq13 q13 vss 10f
 cq14 q14 vss 10f
 cq15 q15 vss 10f
 
-.tran 0.1n 160n 0 0.5n uic
+* Keeps the configured reltol of 1e-4. At 1e-3 this run stopped with a
+* time-step error on the clock node at ss, 0.9 V, -40 C, 135 ns in.
+.tran 0.1n {tstop} 0 0.5n uic
 
 * ==============================================================================
 * Run and write Q for the compare

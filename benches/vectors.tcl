@@ -6,16 +6,20 @@
 # where the list checks a read.
 #
 # Cycle lines:
+#   period NS                clock period, before the first cycle (default 20,
+#                            at least 14 so that a 6 ns read fits its phase)
 #   reset                    RST_N low for the whole cycle, CE low
 #   idle [ADDRESS]           CE low
-#   write ADDRESS DATA [reset FROM TO]
+#   write ADDRESS DATA [reset FROM TO [kept]]
 #   read ADDRESS [check]     check: the word read is compared at the next edge
 # ADDRESS is decimal, DATA hexadecimal. "reset FROM TO" pulls RST_N low from
 # FROM to TO ns after the cycle's rising edge, and leaves the written word
-# unknown. The first rising edge is at one period, and inputs change a quarter
-# period ahead of their edge.
+# unknown unless "kept" follows, for a reset so late in the write that the
+# word must survive it. The first rising edge is at one period, and inputs
+# change a quarter period ahead of their edge.
 
 set period 20.0
+set least  14.0
 set edge   0.1
 
 proc fail {message} {
@@ -50,10 +54,26 @@ foreach line $lines {
     }
     set words [regexp -all -inline {\S+} $line]
     set kind [lindex $words 0]
+    if {$kind eq "period"} {
+        if {[llength $cycles] > 0 || [info exists period_line]} {
+            fail "$source:$number: period must come once, before the first cycle"
+        }
+        set period_line $number
+        set length [lindex $words 1]
+        if {[llength $words] != 2 || ![string is double -strict $length]} {
+            fail "$source:$number: period NS"
+        }
+        if {$length < $least} {
+            fail "$source:$number: period $length ns is below [format %g $least] ns"
+        }
+        set period [expr {double($length)}]
+        continue
+    }
     set address 0
     set data 0
     set check 0
     set pulse {}
+    set kept 0
     switch -- $kind {
         reset {
             if {[llength $words] != 1} { fail "$source:$number: reset takes nothing" }
@@ -63,12 +83,16 @@ foreach line $lines {
             if {[llength $words] == 2} { set address [lindex $words 1] }
         }
         write {
-            if {[llength $words] ni {3 6}} { fail "$source:$number: write ADDRESS DATA \[reset FROM TO\]" }
+            if {[llength $words] ni {3 6 7}} { fail "$source:$number: write ADDRESS DATA \[reset FROM TO \[kept\]\]" }
             lassign $words - address data
             if {![regexp {^[0-9A-Fa-f]{1,4}$} $data]} { fail "$source:$number: data $data is not 16-bit hexadecimal" }
             set data [expr {"0x$data"}]
-            if {[llength $words] == 6} {
-                lassign [lrange $words 3 end] word from to
+            if {[llength $words] == 7} {
+                if {[lindex $words 6] ne "kept"} { fail "$source:$number: unknown word [lindex $words 6]" }
+                set kept 1
+            }
+            if {[llength $words] >= 6} {
+                lassign [lrange $words 3 5] word from to
                 if {$word ne "reset" || ![string is double -strict $from] || ![string is double -strict $to]
                     || $from < 0 || $to <= $from || $to >= $period} {
                     fail "$source:$number: reset FROM TO must lie inside the cycle"
@@ -91,7 +115,7 @@ foreach line $lines {
     if {![string is integer -strict $address] || $address < 0 || $address > 15} {
         fail "$source:$number: address $address is not 0 to 15"
     }
-    lappend cycles [list $kind $address $data $check $pulse]
+    lappend cycles [list $kind $address $data $check $pulse $kept]
 }
 if {[llength $cycles] == 0} {
     fail "$source holds no cycle"
@@ -113,7 +137,7 @@ set previous 0
 
 set index 0
 foreach cycle $cycles {
-    lassign $cycle kind address data check pulse
+    lassign $cycle kind address data check pulse kept
     set rising [expr {($index + 1) * $period}]
     set value(rst_n) [expr {$kind ne "reset"}]
     set value(ce) [expr {$kind in {write read}}]
@@ -136,7 +160,7 @@ foreach cycle $cycles {
     switch -- $kind {
         reset { }
         write {
-            set memory($address) [expr {[llength $pulse] ? "unknown" : $data}]
+            set memory($address) [expr {[llength $pulse] && !$kept ? "unknown" : $data}]
         }
         read {
             if {$check} {
@@ -204,6 +228,10 @@ set channel [open $stem.stim w]
 puts $channel $banner
 puts $channel "* $count cycles of [format %g $period] ns, simulation ends at [format %g $stop] ns"
 puts $channel ".param tstop=[format %g $stop]n"
+# A list that sets its own period also hands it to the control block
+if {[info exists period_line]} {
+    puts $channel ".csparam tstop=[format %g $stop]n period=[format %g $period]n"
+}
 puts $channel ""
 puts $channel "* Clock"
 set clock [list 0 0]

@@ -42,7 +42,7 @@ xctrl CLK RST_N CE WE A0 A1 A2 A3
 + d_l0 d_l1 d_l2 d_l3 d_l4 d_l5 d_l6 d_l7 d_l8 d_l9 d_l10 d_l11 d_l12 d_l13 d_l14 d_l15
 + VDD_CTRL VSS cahrow_ctrl
 
-xphase CLK RST_N rd_q wr_q wr_l rden wren pch_b le VDD_PHASE VSS cahrow_phase
+xphase CLK RST_N rd_q wr_q wr_l rso rden wren pch_b le VDD_PHASE VSS cahrow_phase
 
 xdec a_q0 a_q1 a_q2 a_q3 rden wren
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
@@ -53,26 +53,26 @@ xcore wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15
 + wblb0 wblb1 wblb2 wblb3 wblb4 wblb5 wblb6 wblb7 wblb8 wblb9 wblb10 wblb11 wblb12 wblb13 wblb14 wblb15
-+ pch_b so0 so1 so2 so3 so4 so5 so6 so7 so8 so9 so10 so11 so12 so13 so14 so15
++ pch_b so0 so1 so2 so3 so4 so5 so6 so7 so8 so9 so10 so11 so12 so13 so14 so15 rso
 + VDD_CORE VSSC VSS cahrow_core
 
 * Write drivers, one per column
-xw0 d_l0 wr_l wbl0 wblb0 VDD_WDRV VSS cahrow_wdrv
-xw1 d_l1 wr_l wbl1 wblb1 VDD_WDRV VSS cahrow_wdrv
-xw2 d_l2 wr_l wbl2 wblb2 VDD_WDRV VSS cahrow_wdrv
-xw3 d_l3 wr_l wbl3 wblb3 VDD_WDRV VSS cahrow_wdrv
-xw4 d_l4 wr_l wbl4 wblb4 VDD_WDRV VSS cahrow_wdrv
-xw5 d_l5 wr_l wbl5 wblb5 VDD_WDRV VSS cahrow_wdrv
-xw6 d_l6 wr_l wbl6 wblb6 VDD_WDRV VSS cahrow_wdrv
-xw7 d_l7 wr_l wbl7 wblb7 VDD_WDRV VSS cahrow_wdrv
-xw8 d_l8 wr_l wbl8 wblb8 VDD_WDRV VSS cahrow_wdrv
-xw9 d_l9 wr_l wbl9 wblb9 VDD_WDRV VSS cahrow_wdrv
-xw10 d_l10 wr_l wbl10 wblb10 VDD_WDRV VSS cahrow_wdrv
-xw11 d_l11 wr_l wbl11 wblb11 VDD_WDRV VSS cahrow_wdrv
-xw12 d_l12 wr_l wbl12 wblb12 VDD_WDRV VSS cahrow_wdrv
-xw13 d_l13 wr_l wbl13 wblb13 VDD_WDRV VSS cahrow_wdrv
-xw14 d_l14 wr_l wbl14 wblb14 VDD_WDRV VSS cahrow_wdrv
-xw15 d_l15 wr_l wbl15 wblb15 VDD_WDRV VSS cahrow_wdrv
+xw0 d_l0 wr_l RST_N wbl0 wblb0 VDD_WDRV VSS cahrow_wdrv
+xw1 d_l1 wr_l RST_N wbl1 wblb1 VDD_WDRV VSS cahrow_wdrv
+xw2 d_l2 wr_l RST_N wbl2 wblb2 VDD_WDRV VSS cahrow_wdrv
+xw3 d_l3 wr_l RST_N wbl3 wblb3 VDD_WDRV VSS cahrow_wdrv
+xw4 d_l4 wr_l RST_N wbl4 wblb4 VDD_WDRV VSS cahrow_wdrv
+xw5 d_l5 wr_l RST_N wbl5 wblb5 VDD_WDRV VSS cahrow_wdrv
+xw6 d_l6 wr_l RST_N wbl6 wblb6 VDD_WDRV VSS cahrow_wdrv
+xw7 d_l7 wr_l RST_N wbl7 wblb7 VDD_WDRV VSS cahrow_wdrv
+xw8 d_l8 wr_l RST_N wbl8 wblb8 VDD_WDRV VSS cahrow_wdrv
+xw9 d_l9 wr_l RST_N wbl9 wblb9 VDD_WDRV VSS cahrow_wdrv
+xw10 d_l10 wr_l RST_N wbl10 wblb10 VDD_WDRV VSS cahrow_wdrv
+xw11 d_l11 wr_l RST_N wbl11 wblb11 VDD_WDRV VSS cahrow_wdrv
+xw12 d_l12 wr_l RST_N wbl12 wblb12 VDD_WDRV VSS cahrow_wdrv
+xw13 d_l13 wr_l RST_N wbl13 wblb13 VDD_WDRV VSS cahrow_wdrv
+xw14 d_l14 wr_l RST_N wbl14 wblb14 VDD_WDRV VSS cahrow_wdrv
+xw15 d_l15 wr_l RST_N wbl15 wblb15 VDD_WDRV VSS cahrow_wdrv
 
 * Output latches, one per bit
 xo0 so0 le RST_N Q0 VDD_DOUT VSS cahrow_dout

@@ -2,7 +2,7 @@
 * cahrow_wdrv.spice   Write driver with bitline balancing
 * ------------------------------------------------------------------------------
 
-.subckt cahrow_wdrv D WEN WBL WBLB VDD VSS
+.subckt cahrow_wdrv D WEN RST_N WBL WBLB VDD VSS
 
 * Inverted data and enable
 xdbp  d_b   D     VDD   VDD sg13_lv_pmos w=0.3u  l=0.13u
@@ -44,6 +44,9 @@ xwblbn WBLB dnb   VSS   VSS sg13_lv_nmos w=1u    l=0.13u
 
 * Balancing switch
 * Joins the released pair, so each side settles near VDD/2 by charge sharing.
-xbal   WBL  wen_b WBLB  VSS sg13_lv_nmos w=0.5u  l=0.13u
+* RST_N opens it as well: a reset at the end of a write clears WEN while the
+* old WWL is still falling, and the pair must only float then, not meet.
+xbal   WBL  wen_b bal   VSS sg13_lv_nmos w=1u    l=0.13u  $ series pair, each twice 0.5u for its on-resistance
+xbalr  bal  RST_N WBLB  VSS sg13_lv_nmos w=1u    l=0.13u  $ series pair, each twice 0.5u for its on-resistance
 
 .ends cahrow_wdrv

@@ -59,4 +59,42 @@ test vectors-8 {a missing cycle list fails} -body {
     exec tclsh [file join $root benches vectors.tcl] [file join $work absent.cycles] 2>@1
 } -returnCodes error -match glob -result {*cannot read*}
 
+test vectors-9 {a period line sets the clock period} {
+    set text [string map {"\n+ " ""} [slurp [generate vectors_kept].stim]]
+    regexp {vclk clk_in 0 pwl\(0 0 16n 0 16.1n \{vdd\} 24n \{vdd\} 24.1n 0 32n 0 32.1n \{vdd\}} $text
+} 1
+
+test vectors-10 {a list with a period hands it and the stop time to the control block} {
+    set text [slurp [generate vectors_kept].stim]
+    list [regexp -line {^\.param tstop=64n$} $text] [regexp -line {^\.csparam tstop=64n period=16n$} $text]
+} {1 1}
+
+test vectors-11 {a list without a period keeps 20 ns and writes no .csparam} {
+    set text [slurp [generate vectors_small].stim]
+    list [regexp -line {^\.param tstop=120n$} $text] [string match *.csparam* $text]
+} {1 0}
+
+test vectors-12 {a kept write pulses RST_N late in its cycle and its word is checked} {
+    set stem [generate vectors_kept]
+    set text [string map {"\n+ " ""} [slurp $stem.stim]]
+    list [regexp {vrst_n rst_n_in 0 pwl\(0 0 28n 0 28.1n \{vdd\} 46n \{vdd\} 46.1n 0 47n 0 47.1n \{vdd\}\)} $text] \
+        [lrange [split [string trim [slurp $stem.expect]] "\n"] 2 end]
+} {1 {{63.9 00F1 3}}}
+
+test vectors-13 {a reset write without kept leaves its word unknown} -body {
+    generate vectors_lost
+} -returnCodes error -match glob -result {*not known*}
+
+test vectors-14 {a misspelt kept fails} -body {
+    generate vectors_keep
+} -returnCodes error -match glob -result {*unknown word keep*}
+
+test vectors-15 {a period below 14 ns fails} -body {
+    generate vectors_short
+} -returnCodes error -match glob -result {*below 14 ns*}
+
+test vectors-16 {a period after the first cycle fails} -body {
+    generate vectors_late
+} -returnCodes error -match glob -result {*before the first cycle*}
+
 cleanupTests
