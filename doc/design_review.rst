@@ -61,12 +61,15 @@ part not built yet stands in signoff/pending until that part exists.
      - medium
      - March bench at tt: every word gets 0x00FF rotated left by its
        address, so each word and each column carries its own code.
-     - address_map. Planted stuck address line not built yet (pending).
+     - address_map. A planted predecoder input stuck high is caught by
+       decode_onehot.
    * - L2
      - No configuration tied the drawn core to its schematic.
      - medium
      - signoff/cahrow_core.toml of kind analog with one row on the core.
-     - Not built yet: the core layout and its configuration are pending.
+     - signoff/cahrow_core.toml: DRC, LVS and extraction of the core, the
+       row core_standby_leakage, and a planted layout fault (the replica's
+       write word line left uncut) that LVS catches.
    * - L3
      - Reset in a write's low phase can write word 0 when the address
        registers are reset.
@@ -202,7 +205,15 @@ each or the part that is still open.
      - medium
      - Gate the balancing device with RST_N, so reset only releases the
        bitlines, and state a minimum reset pulse width.
-     - Open (pending: reset_write_end). resetcycle checks word 0 only.
+     - Fixed: the balancing device is two NMOS in series, one gated by the
+       inverted write enable and one by RST_N. The resetcycle testbench
+       writes word 3 with 0xC3C3, asserts RST_N 13 to 13.8 ns into the
+       14 ns cycle while the word line is still high, and reads word 3
+       back (reset_midcycle, 32 bits). That case also passes on a copy
+       without the fix at tt, 0.9 V, so it does not show the hazard in
+       this circuit: WWL falls to 10% 0.84 ns after RST_N, and the
+       unfixed pair is only 0.3 V apart 1.2 ns after it. The README
+       states the reset pulses that were simulated.
    * - R3
      - In standby the balanced pair floats and drifts for microseconds, so
        the VSSC current depends on when it is sampled and carries some write
@@ -210,10 +221,10 @@ each or the part that is still open.
      - medium
      - Measure after the pair has settled, and print the bitline voltage
        beside the current.
-     - Open (pending: standby_settled). The leakage bench averages the
-       VSSC current from 80 to 180 ns after the clock stops, with the
-       balanced pair near 0.55 V. The drift over microseconds has not been
-       simulated.
+     - Fixed in the testbench: the leakage testbench takes the worst of the
+       balanced pair and the pair held at 0 and at VDD by kit tristate
+       buffers, and prints each state's bitline voltage. The worst is the
+       pair at VDD on the core storing 1 (standby_leakage).
    * - R4
      - In back-to-back writes the new WWL rises one or two gate delays
        before d_l passes the new data, so the new word first sees the old
@@ -229,10 +240,122 @@ each or the part that is still open.
      - low
      - The window starts 2 ns after the read's rising edge and covers the
        read's low phase. Coupling is a layout matter.
-     - wwl_read_after_write. Layout not drawn yet (pending: core_layout).
+     - wwl_read_after_write, on the extracted core, with RWL moved away
+       from WWL in the drawn cell (3.1 fF of coupling).
    * - R6
      - The word-line race is raced for rden only if the idle cycle after the
        read changes the address.
      - low
      - Already handled: the read bench idles at word 0 after reading word 15.
      - race_wordline
+
+4 Review at the first landing
+=============================
+
+The first circuit was read as netlists, testbenches and CI logs, and parts of
+it were run again (the read testbench at ss, 0.9 V, -40 C, and the typical
+pattern and read testbenches at two solver tolerances). The changes to the
+plan that followed (replica column, energy, leakage and read testbenches, CI
+budget) were then read by a reviewer who had no part in them, from the
+specification and the changed plan alone. D1 to D7 come from the first
+reading, D8 to D12 from the second.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - D1
+     - The read testbench measures each bit's access in a loop into one
+       variable, and a failed measure keeps its old value, so a Q that never
+       switches reports the previous bit's time.
+     - medium
+     - The variable is set to a failing value before each measure.
+     - read_access. A copy of the read testbench with the output latch of
+       bit 5 fed from VSS was run at tt: t_access_ns was 1e9 and the run
+       was voided on the failed measure, so read_access fails.
+   * - D2
+     - DC sweeps with the whole macro or core in circuit cost 2 to 6 minutes
+       in 24 runs.
+     - medium
+     - Trip voltage and currents come from the sense testbench on one data
+       column and the replica column. The keeper testbench runs on one
+       column with its 16 cells. No macro or core testbench sweeps.
+     - CPU table in the README (keeper 4 to 7 s a run, from 108 to 122 s)
+   * - D3
+     - Reading 0xFFFF times only a rising Q, while with the replica a
+       falling Q waits for rso and is the slower edge.
+     - high
+     - The read testbench reads word 15 (0xFFFF) and then word 0
+       (0x0000), and t_access_ns is the worse edge. Both are printed.
+     - read_access
+   * - D4
+     - The energy testbench scored one data pattern (merged with D9).
+     - medium
+     - See D9.
+     - read_energy
+   * - D5
+     - Leakage counted VSSC only, not the drain junction and GIDL current
+       of the cells into the substrate.
+     - medium
+     - The leakage testbench gives each core its own VSSC and VSS sources
+       and counts both, printing each.
+     - standby_leakage, and core_standby_leakage in cahrow_core.toml
+   * - D6
+     - CI took 309 CPU minutes on the schematic, past what a 2-core runner
+       finishes in its 120 minutes.
+     - high
+     - Budget of 200 CPU minutes with the extracted core and no run over
+       25 minutes. Pattern and march set a relative tolerance of 1e-3 in
+       their decks after a comparison at tt and ss, the read and
+       resetcycle testbenches run a 14 ns clock, pattern and march too,
+       and no macro testbench sweeps.
+     - CPU table in the README and the ci_time row while it is unmet
+   * - D7
+     - Read energy 2.37 pJ against 2 pJ, from the output-latch glitch.
+     - high
+     - The replica column opens the output latches.
+     - read_energy (1.77 pJ on the extracted core, tt)
+   * - D8
+     - The replica is one cell with a full cell's mismatch, so a replica
+       loaded to cover a slow data column at its own fast tail pushes a
+       falling Q toward 8 ns at its slow tail.
+     - high
+     - The replica is budgeted as a random path: it trips after a nominal
+       data column at every corner, its slow tail keeps the falling-Q
+       access within 6 ns, and a slow data column only glitches.
+     - replica_margin (every corner), replica_tail (30 samples at ss and
+       sf, -40 C, 0.9 V) and read_access
+   * - D9
+     - Reading 0xFFFF after 0x0000 at another address is the worst read,
+       and the scored patterns missed it.
+     - high
+     - The energy testbench reads 0x0000, 0xFFFF, 0xFFFF, 0x0000, 0xFFFF at
+       two addresses, integrates each read from falling edge to falling
+       edge, and scores the worst.
+     - read_energy, with each read and each block printed
+   * - D10
+     - A shorter clock saves only 15 to 25%, and the additions cost more
+       than the stated savings.
+     - medium
+     - As D6. The extracted typical pattern was timed before the CPU figures
+       were fixed, and any shortfall stays in ci_time.
+     - CPU table in the README
+   * - D11
+     - The logic's reset test would see unknown outputs, because d_l and
+       the address registers have no reset.
+     - medium
+     - d_l from the kit's latch with reset, the reset test with the clock
+       running.
+     - Not built yet (pending: reset)
+   * - D12
+     - The model would read the data RBL's capacitance, while the replica
+       RBL with its load sets when the latches open.
+     - low
+     - The model testbench reads C_rep from the extracted netlist, and its
+       known-answer test uses C_rep unequal to C_rbl.
+     - Not built yet (pending: model)

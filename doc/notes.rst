@@ -89,7 +89,134 @@ The 2 um keeper stays below a tenth of the read current in the slow-NMOS,
 fast-PMOS corner, while it still supplies microamperes against a few
 nanoamperes of leakage from sixteen cells when hot.
 
-3 Failures and fixes
+3 Replica column
+================
+
+The output latches open on le, which is rden AND rso, the sense output of a
+replica column whose 16 cells always store 1. The replica read bitline
+carries 72 dummy read-stack top devices held off, so its extra capacitance is
+the same drain junction and wire as a data column's and tracks it over the
+corners. Each device adds about 3.1 ps to the replica delay at ff, 1.32 V,
+85 C, where a data column is fastest. With the estimated wire loads of the
+schematic, 64 devices put the replica 0.197 ns after a nominal data column
+there and 72 put it 0.228 ns after, while the replica's mean plus 3 sigma of
+30 samples stayed at 3.88 ns at ss, -40 C, 0.9 V (bench sense, run while
+sizing, with the estimated wire loads). The read current's sigma over
+its mean was about 6%, half of the 13% that the plan assumed.
+
+The precharge now follows the read enable through six inverters, not two.
+Two kept the output latch race, but the read word line, three loaded gates
+after rdenb, was still above half the supply for 0.14 ns after the
+precharge came on at tt, so every column that had read 1 drew current
+through its cell. Six inverters cut that to 0.03 ns.
+
+4 Read energy
+=============
+
+Read energy is the worst single read of the energy bench, each read
+integrated from the falling edge that starts it to the next falling edge.
+The reads are 0x0000, 0xFFFF, 0xFFFF, 0x0000 and 0xFFFF, at words 5 and 3,
+so the worst is 0xFFFF after 0x0000 at another address. The first attempt,
+on the first circuit, measured 2.37 pJ over four back-to-back reads of
+0xFFFF and did not meet the 2 pJ limit. The second attempt added the replica
+column and resized the read path. Its steps are given in the following table,
+in pJ, at tt, 1.2 V, 27 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Worst read
+     - Control
+     - Phase
+     - Decoder
+     - Core
+     - Output
+   * - Replica, 16 load devices, first sizes, schematic
+     - 2.466
+     - 0.234
+     - 0.428
+     - 0.243
+     - 0.937
+     - 0.624
+   * - 72 load devices, decoder, phase and output block resized
+     - 1.983
+     - 0.234
+     - 0.236
+     - 0.174
+     - 0.973
+     - 0.368
+   * - Precharge after six inverters, smaller read drivers
+     - 1.926
+     - 0.234
+     - 0.227
+     - 0.170
+     - 0.948
+     - 0.347
+   * - Same circuit, extracted core
+     - 1.774
+     - 0.234
+     - 0.232
+     - 0.187
+     - 0.776
+     - 0.345
+
+The last row is ``signoff sim signoff/cahrow.toml energy --corner tt`` of
+2026-12-25 08:10 (run folder build/lead/energy_tt). The write drivers took
+0.0002 pJ in every step. Reads of 0xFFFF after 0xFFFF fell from 2.56 pJ to
+1.42 pJ once the glitch was gone. The control block stays at 0.234 pJ
+against its 0.15 pJ budget, and the core, at 0.78 pJ extracted, is now
+below its 0.85 pJ. The extracted read bitline is 13.8 fF of wire against
+the schematic's estimate of 18.6 fF, because the drawn cell is 3.02 um tall
+and mirrored rows share the read-stack drain contact.
+
+The output block was cut by smaller latch devices and by an inverter in
+place of the NOR2 output driver. One PMOS in place of a series pair halves
+the charge that a rising Q draws beside its 10 fF load, and reset now
+reaches Q through the latch, which the hold stage pulls while le is low.
+
+5 Core layout
+=============
+
+The core is drawn by layout/cahrow_core.py under the kit's logic rules. The
+cell pitch is 4.24 um by 3.02 um (12.8 um2). Rows are mirrored in pairs, and
+one boundary of a pair carries the shared read-bitline, write-bitline and
+substrate-tie contacts while the other carries the shared VDD rail and well
+tie. Bitlines, VSS and VSSC run vertically on Metal2, and the word lines and
+VSSC rails horizontally on Metal3. The core, with its 17 columns and the
+replica load block, is 84.6 um by 57.7 um.
+
+The extracted wiring per net at tt is given in the following table, as the
+sum of every capacitor on the net, coupling included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Extracted (fF)
+     - Schematic estimate (fF)
+   * - Read bitline
+     - 13.8
+     - 18.6
+   * - Replica read bitline with its load block
+     - 20.0
+     - 18.6
+   * - Write bitline, WBL and WBLB
+     - 11.5 and 12.1
+     - 18.6
+   * - Read word line
+     - 23.3
+     - 8.8
+   * - Write word line
+     - 21.8 to 24.0
+     - 8.3
+
+The word lines are 2.7 times the estimate, mostly from RWL to VSS and RBL and
+WWL to VSSC. The sense bench now uses these extracted values as its wire
+loads. The first placement had RWL and WWL 0.22 um apart on Metal3 with
+15 fF of coupling, and moving RWL up the cell cut that to 3.1 fF.
+
+6 Failures and fixes
 ====================
 
 Each design failure met so far is listed with its cause and its fix.
@@ -120,17 +247,14 @@ Each design failure met so far is listed with its cause and its fix.
      - KLU is selected in the sign-off options and each macro deck sets a
        0.5 ns maximum step. A 100 ns slice of the pattern took 315 s with
        SPARSE, 225 s with KLU and 165 s with KLU and the 0.5 ns step.
-   * - Read energy is 2.37 pJ at tt, 1.2 V, 27 C against 2 pJ (bench
-       energy, run build/sim-energy). The output block alone takes
-       0.89 pJ.
-     - The output latches open with the read enable, while every sense
-       output is still low, so each Q that reads 1 after a 1 falls and
-       rises again in every read (design review R1).
-     - Not fixed yet. The planned fix opens the output latches from a
-       replica column whose cells always read 1, so that a latch opens
-       only once its bitline can have been discharged. It changes the
-       core and needs its own design review. read_energy stands in
-       signoff/pending.
+   * - Read energy was 2.37 pJ at tt, 1.2 V, 27 C against 2 pJ on the
+       first circuit (bench energy, run build/sim-energy). The output
+       block alone took 0.89 pJ.
+     - The output latches opened with the read enable, while every sense
+       output was still low, so each Q that read 1 after a 1 fell and rose
+       again in every read (design review R1).
+     - The replica column opens the output latches (section 3), and the
+       read path was resized (section 4). 1.77 pJ on the extracted core.
    * - Transient runs stopped with "timestep too small" next to the kit
        buffer that drives CLK: the read bench at fs, -40 C, 1.32 V, 2.6 ns
        into the run, with KLU and a relative tolerance of 1e-4, and the
@@ -165,3 +289,23 @@ Each design failure met so far is listed with its cause and its fix.
        xdut.xcore and the named nodes did not exist.
      - benches/cell_ic.tcl also writes powerup_blocks.ic with the
        energy bench's paths, and the energy bench includes that file.
+   * - The first sense bench gave a keeper ratio of about 600 at tt.
+     - The keeper current was taken with the keeper's gate at the trip
+       voltage, where it is nearly off, not with SO low as it is before
+       the sense inverter trips.
+     - A second spare column holds its SO at VSS, so its keeper is fully
+       on at the forced trip voltage. The ratio is now 24 at tt and 10 at
+       sf, -40 C, 0.9 V.
+   * - The first leakage bench with released write bitlines showed 0.36 uA
+       of VSS current that no cell drew.
+     - The floating bitline pair drifted and charged its wire load through
+       the core's substrate junctions.
+     - The bench holds the bitlines at 0 and at VDD with kit tristate
+       buffers as well as leaving them balanced, and takes the worst of the
+       three. It prints each state's currents and bitline voltage.
+   * - The resetcycle bench stopped with a time-step error at 135 ns at ss,
+       -40 C, 0.9 V with a relative tolerance of 1e-3.
+     - Not analysed further. The looser tolerance is not needed there.
+     - The resetcycle bench keeps the configuration's 1e-4, and its deck
+       says why. Pattern and march set 1e-3, where their bits and printed
+       read margins were unchanged at tt and ss (section 7).

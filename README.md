@@ -20,22 +20,23 @@ The data path is shown below.
                |                                     |   |              |
  +-------------v--------------+       +--------------v---v-----------+  |
  | cahrow_phase: rden, wren,  |       | cahrow_wdrv x16: WBL, WBLB   |  |
- | pch_b, le (RST_N gated)    |       | driven from wr_l, balanced   |  |
- +------+--------------+------+       | otherwise                    |  |
-        | rden wren    | pch_b, le    +--------------+---------------+  |
- +------v-----------+  |   +-------------------------v--------------+
- | cahrow_decoder   |  |   | cahrow_core                            |
+ | pch_b, le = rden AND rso   |<-+    | driven from wr_l, balanced   |  |
+ | (RST_N gated)              |  |    | otherwise                    |  |
+ +------+--------------+------+  |    +--------------+---------------+  |
+        | rden wren    | pch_b   | rso               |
+ +------v-----------+  |   +-----+-------------------v--------------+
+ | cahrow_decoder   |  |   | cahrow_core (drawn)                    |
  | predecode, row   | RWL[15:0], WWL[15:0]  16 x 16 cahrow_bitcell  |
  | select, RWL and  |----->| 16 x cahrow_column: precharge, keeper, |
- | WWL drivers      |      | sense inverter                         |
- +------------------+      +-------------------+--------------------+
+ | WWL drivers      |      | sense inverter; replica column of 16   |
+ +------------------+      | cells that always store 1              |
+                           +-------------------+--------------------+
                                                | so[15:0]
                               +----------------v-----------+
                               | cahrow_dout x16: latch     |---> Q[15:0]
                               | with reset, output driver  |
                               +----------------------------+
 ```
-
 ## 2 Results
 
 Every figure below comes from the schematic: the core is not drawn yet, so the rows that the Cahrow specification states on the extracted array are simulated on the core's schematic netlist with estimated wire loads. The run that made each figure is named beside it.
@@ -72,11 +73,13 @@ The two commands are:
 | Command | Action |
 |---|---|
 | `make` | builds every view and runs the pattern bench at the typical corner |
-| `make check` | runs the tests, checks that the committed generated files equal fresh ones, and runs `signoff run` on every configuration in signoff/ |
+| `make check` | runs the tests, checks that the committed generated files equal fresh ones, checks LU.b and wide-metal spacing on the core's GDS, and runs `signoff run` on every configuration in signoff/ |
+| `make layout` | draws the core into build/layout/cahrow_core.gds |
+| `make crossings` | runs the crossing runs outside CI (the pattern at 1.32 V at ff, sf and fs, cold and hot, and the read bench at ss, 0.9 V, 27 C) |
 
 Continuous integration runs `.ci/run`, which installs the Debian packages that it uses and calls `make check`.
 
-The project needs these tools on the PATH: ngspice 45, xschem, Yosys, Icarus Verilog, tclsh with tcllib, and `signoff`, the sign-off command that judges the benches against the locked limits. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list. The IHP SG13G2 PDK must be under `PDK_ROOT` (default /opt/pdk).
+The project needs these tools on the PATH: ngspice 45, xschem, Yosys, Icarus Verilog, tclsh with tcllib, KLayout with its Python module (used through `$PYTHON_EXE`), Magic and Netgen (used by `signoff` for LVS and extraction), and `signoff`, the sign-off command that judges the benches against the locked limits. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list. The IHP SG13G2 PDK must be under `PDK_ROOT` (default /opt/pdk).
 
 ## 4 Pins
 
@@ -95,9 +98,11 @@ The macro has one supply pair and synchronous inputs, listed in the following ta
 
 ## 5 Operation
 
-The rising edge of CLK captures A, D, CE and WE. While CLK is high the address is decoded and every read bitline is precharged. While CLK is low the selected word line is driven. A read raises RWL, the selected cells discharge their read bitlines where they hold 1, and the sense inverters drive the output latches, which close at the next rising edge. A write raises WWL while the write drivers hold the data on WBL and WBLB.
+The rising edge of CLK captures A, D, CE and WE. While CLK is high the address is decoded and every read bitline is precharged. While CLK is low the selected word line is driven. A read raises RWL, the selected cells discharge their read bitlines where they hold 1, and the sense inverters drive the output latches. The latches open on le, which is the read enable AND rso, the sense output of the replica column, and close when the read enable falls at the next rising edge. The replica cell of each row stores 1 and sits at the far end of the word lines, and its read bitline carries 72 dummy read devices, so it trips after a nominal data column at every corner. A Q that reads 1 after a 1 therefore no longer falls and rises in every read. A write raises WWL while the write drivers hold the data on WBL and WBLB.
 
 Write data and the write enable pass through latches that are transparent while CLK is low and open only in write cycles. The write word-line enable is the AND of CLK low, the registered write enable, the write-enable latch and RST_N. The registered enable is needed because the latch alone stays high for one latch delay after the falling edge of the cycle that follows a write.
+
+RST_N gates the word-line enables directly and also stops the write-bitline balancing, so a reset that arrives while a write word line is still high releases the bitlines without joining them. RST_N pulses of 0.8 ns and 4 ns, in the low phase of a write, were simulated by the resetcycle bench. Shorter pulses have not been simulated.
 
 Standby is entered by clocking one idle cycle (CE low) and then stopping CLK low. The write drivers then release the write bitlines and balance each pair, and every read bitline stays precharged. If CLK is stopped high after a write, the write-enable latch keeps the bitlines driven to opposite rails and the array leaks more.
 
@@ -126,10 +131,11 @@ The sources are listed in the following table.
 | Path | Contents |
 |---|---|
 | cells/ | xschem leaf cells (bit cell and read column) and their generated netlists |
-| spice/ | hand-written SPICE blocks, the macro, the core netlist with its generator, the control netlist generated from the RTL |
+| layout/ | the script that draws the core, the project's LU.b and wide-metal spacing check, and the script that draws the layout picture |
+| spice/ | hand-written SPICE blocks, the macro, the core netlist with its generator (the netlist that LVS compares with the drawn core), the control netlist generated from the RTL |
 | rtl/ | control logic in SystemVerilog |
 | synth/ | Yosys script and the netlist writer for the control logic |
 | benches/ | ngspice decks, cycle files with their generated stimuli, the generated initial cell states with their generator, and the measurement scripts |
-| tests/ | tests of the measurement scripts and the control logic |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
+| tests/ | tests of the measurement scripts, the control logic and the layout rule check, and the planted faults (tests/faults/) |
+| signoff/ | sign-off configurations (the macro, and the drawn core of kind analog), the locked limits and the pending list |
 | doc/ | design review table and design notes |
