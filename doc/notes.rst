@@ -216,7 +216,91 @@ WWL to VSSC. The sense bench now uses these extracted values as its wire
 loads. The first placement had RWL and WWL 0.22 um apart on Metal3 with
 15 fF of coupling, and moving RWL up the cell cut that to 3.1 fF.
 
-6 Failures and fixes
+6 Testbench cost
+================
+
+Pattern and march compare bits, so they may run at a looser relative
+tolerance where their bits and printed read margin do not move. Each was run
+at 1e-4 and at 1e-3 on the schematic core, before the replica column was
+added (``signoff sim`` runs of 2026-12-25, folder build/benches/cmp). The
+figures are given in the following table, with ngspice's analysis time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Corner
+     - reltol 1e-4
+     - reltol 1e-3
+   * - pattern
+     - tt, 1.2 V
+     - 288 bits, 600 mV, 1114 s
+     - 288 bits, 600 mV, 536 s
+   * - pattern
+     - ss, 0.9 V, -40 C
+     - 288 bits, 450 mV, 1276 s
+     - 288 bits, 450 mV, 571 s
+   * - march
+     - tt, 1.2 V
+     - 256 bits, 600 mV, 1044 s
+     - 256 bits, 600 mV, 555 s
+   * - march
+     - ss, 0.9 V, -40 C
+     - 256 bits, 450 mV, 1043 s
+     - 256 bits, 450 mV, 545 s
+   * - resetcycle
+     - tt, 1.2 V
+     - 32 bits, 600 mV, 284 s
+     - 32 bits, 600 mV, 138 s
+   * - resetcycle
+     - ss, 0.9 V, -40 C
+     - 32 bits, 450 mV, 339 s
+     - time-step error at 135 ns
+
+Pattern and march therefore set 1e-3 in their decks, and resetcycle keeps
+1e-4. The pattern at 1e-3 also gave 288 bits at ff, sf and fs at 0.9 V. The
+read testbench keeps 1e-4, because 1e-3 moved its race margins by 5 to 11%.
+The read and resetcycle testbenches run a 14 ns clock. A 14 ns clock on the
+extracted pattern gave 288 bits at tt and ss but no clear saving with the
+machine loaded (651 to 672 s against 589 to 603 s at 20 ns), so pattern and
+march keep 20 ns.
+
+7 Crossing runs
+===============
+
+The crossing runs were made once, outside CI, on the extracted core on
+2026-12-25 between 08:39 and 08:52 (``signoff sim`` with the command lines of
+``make crossings``, run folders build/crossings). Every run passed, as the
+following table gives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Result
+     - Analysis time
+   * - pattern, ff, 1.32 V, -40 C and 85 C
+     - 288 of 288 bits, read margin 660 mV, both
+     - 653 s and 635 s
+   * - pattern, sf, 1.32 V, -40 C and 85 C
+     - 288 of 288 bits, read margin 660 mV, both
+     - 684 s and 637 s
+   * - pattern, fs, 1.32 V, -40 C and 85 C
+     - 288 of 288 bits, read margin 660 mV, both
+     - 701 s and 688 s
+   * - read, ss, 0.9 V, 27 C
+     - t_access_ns 3.69 (rise) and 3.61 (fall), race margins 444, 1239 and
+       539 ps, WWL peak 5.8 mV
+     - 241 s
+
+The pattern runs used a 14 ns clock, tried at the time for the CPU budget and
+shorter than the 20 ns that the pattern keeps, so they are the harder case.
+The pattern file was set back to 20 ns while they ran, so the bench's own
+compare read the 20 ns strobes and stopped with "strobe lies outside the
+run". Each run's Q waveform was then compared by benches/bits.tcl against the
+expected words of the 14 ns cycle list, which gave the bits above.
+
+8 Failures and fixes
 ====================
 
 Each design failure met so far is listed with its cause and its fix.
@@ -308,4 +392,4 @@ Each design failure met so far is listed with its cause and its fix.
      - Not analysed further. The looser tolerance is not needed there.
      - The resetcycle bench keeps the configuration's 1e-4, and its deck
        says why. Pattern and march set 1e-3, where their bits and printed
-       read margins were unchanged at tt and ss (section 7).
+       read margins were unchanged at tt and ss (section 6).
