@@ -75,6 +75,9 @@ xba3   a_q3 a3_in   vin vss sg13g2_buf_2
 xbrden rden rden_in vin vss sg13g2_buf_4
 xbwren wren wren_in vin vss sg13g2_buf_4
 
+* The figure is a count of word lines past 90% and 10% of the supply, which
+* did not move at any point between reltol 1e-4 and 1e-3.
+.option reltol=1e-3
 .tran 0.02n {33*period} 0 0.2n
 
 .control

@@ -82,8 +82,8 @@ part not built yet stands in signoff/pending until that part exists.
        race margins.
      - medium
      - Race rows at 0.9 and 1.32 V, -40 and 85 C, every corner.
-     - race rows. The pattern at 1.32 V at fast and skewed corners is a
-       crossing run not yet made (pending: crossings).
+     - race rows. The pattern at 1.32 V at ff, sf and fs, cold and hot,
+       ran once outside CI (make crossings) with 288 of 288 bits each.
    * - L5
      - The flow's slack rows can pass with nothing timed.
      - medium
@@ -114,14 +114,14 @@ part not built yet stands in signoff/pending until that part exists.
      - One pattern run may take 21 to 40 CPU minutes.
      - medium
      - The tt pattern run is timed and every bench's CPU time is recorded.
-     - CPU time table in the README. The whole CI run is well above the
-       30-minute aim (pending: ci_time).
+     - CPU time table in the README, and D6
    * - B5
      - The sense trip is not at mid-rail at ss, -40 C, 0.9 V.
      - low
      - Read and keeper currents taken at each corner's trip voltage, sense
        inverter skewed high.
-     - read bench prints trip_v, read_current_ua and keeper_current_ua
+     - the sense testbench prints trip_v, read_current_ua and
+       keeper_current_ua
 
 2 Second review of the plan
 ===========================
@@ -312,9 +312,10 @@ reading, D8 to D12 from the second.
      - Budget of 200 CPU minutes with the extracted core and no run over
        25 minutes. Pattern and march set a relative tolerance of 1e-3 in
        their decks after a comparison at tt and ss, the read and
-       resetcycle testbenches run a 14 ns clock, pattern and march too,
-       and no macro testbench sweeps.
-     - CPU table in the README and the ci_time row while it is unmet
+       resetcycle testbenches run a 14 ns clock, and no macro testbench
+       sweeps.
+     - CPU table in the README. Not met yet: the ci_time row holds the
+       measured total.
    * - D7
      - Read energy 2.37 pJ against 2 pJ, from the output-latch glitch.
      - high

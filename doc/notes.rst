@@ -257,13 +257,50 @@ figures are given in the following table, with ngspice's analysis time.
      - 32 bits, 450 mV, 339 s
      - time-step error at 135 ns
 
-Pattern and march therefore set 1e-3 in their decks, and resetcycle keeps
-1e-4. The pattern at 1e-3 also gave 288 bits at ff, sf and fs at 0.9 V. The
-read testbench keeps 1e-4, because 1e-3 moved its race margins by 5 to 11%.
-The read and resetcycle testbenches run a 14 ns clock. A 14 ns clock on the
-extracted pattern gave 288 bits at tt and ss but no clear saving with the
-machine loaded (651 to 672 s against 589 to 603 s at 20 ns), so pattern and
-march keep 20 ns.
+Pattern and march therefore set 1e-3 in their decks. The pattern at 1e-3
+also gave 288 bits at ff, sf and fs at 0.9 V. The read testbench keeps 1e-4,
+because 1e-3 moved its race margins by 5 to 11%. The read and resetcycle
+testbenches run a 14 ns clock. A 14 ns clock on the extracted pattern gave
+288 bits at tt and ss but no clear saving with the machine loaded (651 to
+672 s against 589 to 603 s at 20 ns), so pattern and march keep 20 ns.
+
+After the first CI run on the extracted core (246 CPU minutes), three more
+settings were compared there, at the points given in the following table
+(``signoff sim`` runs of 2026-12-25 from 09:36, folders build/lead/r3_*,
+rc3 and dec3, against the CI run of 08:52).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench and setting
+     - Points
+     - Figures against reltol 1e-4
+     - Analysis time
+   * - resetcycle, reltol 3e-4
+     - every corner, 0.9 V
+     - 32 of 32 bits and a read margin of 450 mV everywhere (449.8 against
+       449.9 mV at ss)
+     - 215 to 253 s against 357 to 409 s
+   * - decode, reltol 1e-3
+     - every corner, 0.9 and 1.32 V
+     - 32 of 32 steps everywhere
+     - 21 to 29 s against 38 to 55 s
+   * - read, reltol 3e-4
+     - ss and sf at 0.9 V, -40 C, ff at 1.32 V, -40 C, fs at 1.32 V, 85 C
+     - read access within 0.5%, but race margins 2 to 6% larger (word line
+       95.8 against 91.9 ps at ff, 1.32 V, -40 C)
+     - 145 to 176 s against 198 to 263 s
+   * - read, maximum step 0.5 ns in place of 0.2 ns
+     - ss and ff at 0.9 and 1.32 V, -40 C
+     - within 0.1%
+     - 215 to 233 s, no saving
+   * - pattern, maximum step 2 ns in place of 0.5 ns
+     - tt
+     - not finished, stopped after 19 minutes
+     - slower
+
+Resetcycle and decode adopted their settings. The read testbench keeps
+reltol 1e-4 and its 0.2 ns step, and the pattern its 0.5 ns step.
 
 7 Crossing runs
 ===============
@@ -390,6 +427,7 @@ Each design failure met so far is listed with its cause and its fix.
    * - The resetcycle bench stopped with a time-step error at 135 ns at ss,
        -40 C, 0.9 V with a relative tolerance of 1e-3.
      - Not analysed further. The looser tolerance is not needed there.
-     - The resetcycle bench keeps the configuration's 1e-4, and its deck
-       says why. Pattern and march set 1e-3, where their bits and printed
-       read margins were unchanged at tt and ss (section 6).
+     - The resetcycle bench sets 3e-4, which gave the same bits and read
+       margin as 1e-4 at every corner. Pattern and march set 1e-3, where
+       their bits and printed read margins were unchanged at tt and ss
+       (section 6).

@@ -39,30 +39,38 @@ The data path is shown below.
 ```
 ## 2 Results
 
-Every figure below comes from the schematic: the core is not drawn yet, so the rows that the Cahrow specification states on the extracted array are simulated on the core's schematic netlist with estimated wire loads. The run that made each figure is named beside it.
+The core is drawn, and every macro bench simulates its extracted netlist (capacitance only) with the periphery, the control logic and the kit buffers from their SPICE netlists. The bit cell stays on its schematic, so hold_snm, write_margin and retention_0v7 are schematic figures, as the Cahrow specification states them. The sense and keeper benches build one column from the cell and column schematics, with the extracted core's wire capacitance as their loads, and the decoder bench loads the decoder with kit devices and wire estimates. In build/signoff/cahrow/spec/values.csv the sign-off command labels every row "schematic". The core in each macro run is nevertheless the extracted one, as each run's cells.spice shows (the core with its 10,127 extracted capacitors).
 
-The figures in the following table come from the CI run of 2026-12-25 at 03:16 on a clean clone of commit d0e8eff (`.ci/run`, whose `signoff run signoff/cahrow.toml` wrote its report to build/signoff/cahrow; solver options KLU, Gear and a relative tolerance of 1e-4). Rows with more than one point give the worst point, and every row was measured at all of its points.
+The figures in the following table come from the CI run of 2026-12-25 from 08:52 to 09:25 on a clean clone of commit 3723edf (`.ci/run`, whose `signoff run signoff/cahrow.toml` wrote its report to build/signoff/cahrow). The macro runs use KLU, Gear and a relative tolerance of 1e-4, and pattern and march set 1e-3 in their decks. Rows with more than one point give the worst point, and every row was measured at all of its points.
 
-| Row | Figure | Limit | Result | Worst at | Status |
+| Row | Figure | Limit | Result | Worst at | Netlist |
 |---|---|---|---|---|---|
-| function_typical | pattern bits correct | 288 | 288 | tt, 1.2 V | met |
-| pattern_0v9 | pattern bits correct | 288 | 288 at every corner | every corner, 0.9 V | met |
-| read_access | read access time | at most 6 ns | 2.55 ns | ss, 0.9 V, -40 C | met |
-| hold_snm | hold SNM, mean minus 3 sigma of 30 samples | at least 150 mV | 276 mV | ff, 0.9 V, 85 C | met |
-| write_margin | write margin, mean minus 3 sigma of 30 samples | at least 100 mV | 256 mV | ss, 0.9 V, -40 C | met |
-| standby_leakage | array standby current | at most 0.5 uA | 0.292 uA | ff, 1.2 V, 85 C | met |
-| read_energy | energy per 16-bit read | at most 2 pJ | 2.37 pJ | tt, 1.2 V, 27 C | not met |
-| keeper_hold | lowest RBL minus sense trip | at least 0 mV | 393 mV | ff, 0.9 V, 85 C | met |
-| retention_0v7 (stretch) | states held by every sample | 2 | 2 in all 30 samples | ss, 0.7 V, 0 C | met |
-| address_map | march bits correct | 256 | 256 | tt, 1.2 V | met |
-| reset_midcycle | word 0 bits correct after reset | 16 | 16 at every corner | every corner, 0.9 V | met |
-| race_wordline | word-line enable margin | at least 50 ps | 109 ps | ff, 1.32 V, -40 C | met at all 20 points |
-| race_latch | output latch margin | at least 50 ps | 227 ps | ff, 1.32 V, -40 C | met at all 20 points |
-| race_write | write latch hold margin | at least 50 ps | 133 ps | ff, 1.32 V, -40 C | met at all 20 points |
-| wwl_read_after_write | highest WWL in the read after a write | at most 100 mV | 2.0 mV | ff, 1.32 V, 85 C | met at all 20 points |
+| function_typical | pattern bits correct | 288 | 288 | tt, 1.2 V | extracted core |
+| pattern_0v9 | pattern bits correct | 288 | 288 at every corner | every corner, 0.9 V | extracted core |
+| read_access | read access time, worse of Q rising and falling | at most 6 ns | 4.21 ns | ss, 0.9 V, -40 C | extracted core |
+| hold_snm | hold SNM, mean minus 3 sigma of 30 samples | at least 150 mV | 276 mV | ff, 0.9 V, 85 C | schematic |
+| write_margin | write margin, mean minus 3 sigma of 30 samples | at least 100 mV | 256 mV | ss, 0.9 V, -40 C | schematic |
+| standby_leakage | core standby current, VSSC and VSS | at most 0.5 uA | 0.494 uA | ff, 1.2 V, 85 C, write bitlines at VDD | extracted core |
+| read_energy | worst single read | at most 2 pJ | 1.77 pJ | tt, 1.2 V, 27 C | extracted core |
+| keeper_hold | lowest RBL minus sense trip | at least 0 mV | 393 mV | ff, 0.9 V, 85 C | schematic column |
+| retention_0v7 (stretch) | states held by every sample | 2 | 2 in all 30 samples | ss, 0.7 V, 0 C | schematic |
+| address_map | march bits correct | 256 | 256 | tt, 1.2 V | extracted core |
+| decode_onehot | word-line steps correct | 32 | 32 at every point | every corner, 0.9 and 1.32 V | decoder |
+| reset_midcycle | bits of words 0 and 3 correct after two resets | 32 | 32 at every corner | every corner, 0.9 V | extracted core |
+| race_wordline | word-line enable margin | at least 50 ps | 92 ps | ff, 1.32 V, -40 C | extracted core |
+| race_latch | output latch margin | at least 50 ps | 258 ps | ff, 1.32 V, -40 C | extracted core |
+| race_write | write latch hold margin | at least 50 ps | 124 ps | ff, 1.32 V, -40 C | extracted core |
+| wwl_read_after_write | highest WWL in the read after a write | at most 100 mV | 13.7 mV | ff, 1.32 V, 85 C | extracted core |
+| keeper_yield | read over keeper current at the trip, mean minus 3 sigma of 30 samples | at least 4 | 8.38 | sf, 0.9 V, -40 C | schematic column |
+| replica_margin | replica delay minus data delay | at least 0.2 ns | 0.268 ns | ff | schematic columns |
+| replica_tail | RWL to rso, mean plus 3 sigma of 30 samples | at most 4.2 ns | 3.99 ns | ss, 0.9 V, -40 C | schematic columns |
 | model_agreement, logic, reset and flow rows | | | not built | | pending |
 
-read_energy is not met. The output latches open while every sense output is still low, so each Q that reads 1 falls and rises again in every read, and the output block alone takes 0.89 pJ (doc/notes.rst, design review R1). The planned fix, a latch enable timed by a replica column, changes the core and has not been built.
+The same CI run signed off the drawn core alone (`signoff run signoff/cahrow_core.toml`, SIGNOFF PASS): no DRC violation, LVS matched with 2,588 devices and 85 ports, 1,655 fF of extracted wiring, an area of 4,880 um2 (84.6 um by 57.7 um), and a standby current of the core alone of 0.437 uA at ff, 1.2 V, 85 C against 0.5 uA. Both planted circuit faults were caught (a keeper sized like a logic PMOS by keeper_yield, 0.17, and a stuck predecoder input by decode_onehot, 24 of 32), and so was the planted layout fault (the replica's write word line left uncut, by LVS).
+
+The layout of the core is shown below (doc/cahrow_core_layout.png, drawn by layout/picture.py from the GDS of `make layout`). The 16 rows of 17 cells are above, the 17 read columns below them, and the replica load block at the lower right.
+
+![Core layout](doc/cahrow_core_layout.png)
 
 Rows that are not met, and parts not built yet, are listed in signoff/pending, which CI prints.
 
@@ -108,21 +116,22 @@ Standby is entered by clocking one idle cycle (CE low) and then stopping CLK low
 
 ## 6 Benches and CPU time
 
-Each bench is a plain ngspice deck in benches/. The macro benches drive every input through kit buffers with 0.1 ns source edges and load each Q with 10 fF. The time of one run of each bench on this machine is given in the following table.
+Each bench is a plain ngspice deck in benches/. The macro benches drive every input through kit buffers with 0.1 ns source edges and load each Q with 10 fF. The read and resetcycle benches run a 14 ns clock and the other macro benches 20 ns. The time of each bench in the CI run of 08:52 is given in the following table, as the total analysis time that ngspice printed in each run's log.
 
-| Bench | Runs in CI | Analysis time per run | Run |
+| Bench | Runs in CI | Analysis time per run | Total |
 |---|---|---|---|
-| pattern | 6 | 1351 to 1568 s | CI run of 03:16 |
-| read | 20 | 239 to 383 s | CI run of 03:16 |
-| resetcycle | 5 | 241 to 290 s | CI run of 03:16 |
-| march | 1 | 1330 s | CI run of 03:16 |
-| energy | 1 | 279 s | CI run of 03:16 |
-| leakage | 1 | 206 s | CI run of 03:16 |
-| keeper | 4 | 108 to 122 s | CI run of 03:16 |
-| snm, wm | 300 each | a few seconds | not logged |
-| retention | 30 | a few seconds | not logged |
+| pattern | 6 | 645 to 726 s | 70 min |
+| read | 20 | 198 to 263 s | 75 min |
+| resetcycle | 5 | 356 to 408 s | 31 min |
+| march | 1 | 642 s | 11 min |
+| sense | 65, and 60 more for the keeper fault | 9 to 13 s | 12 min, and about 12 min |
+| decode | 10, and 10 more for the decoder fault | 38 to 55 s | 8 min, and about 8 min |
+| energy | 1 | 349 s | 6 min |
+| leakage | 1 | 95 s | 2 min |
+| keeper | 4 | 4 to 7 s | 0.4 min |
+| snm, wm, retention | 300, 300 and 30 | under 1 s (DC and short runs, no time printed) | |
 
-Each figure is the total analysis time that ngspice printed in the run's log. The whole CI run of 03:16 took 48 minutes of real time and 309 CPU minutes on 8 cores. The aim for CI is 30 minutes, so the row ci_time stands in signoff/pending.
+The whole CI run took 33 minutes of real time and 246 CPU minutes (user and system time of `.ci/run` and every process under it) on 8 cores, of which the core's own sign-off (DRC, LVS, extraction, its leakage bench and its fault) took under 2 minutes. The budget is 200 CPU minutes, so that a 2-core runner ends within CI's 120 minutes, so the row ci_time stands in signoff/pending.
 
 ## 7 Sources
 
