@@ -337,7 +337,35 @@ compare read the 20 ns strobes and stopped with "strobe lies outside the
 run". Each run's Q waveform was then compared by benches/bits.tcl against the
 expected words of the 14 ns cycle list, which gave the bits above.
 
-8 Failures and fixes
+8 Testbench checks
+==================
+
+Two copies of the macro were run to show what the testbenches catch. Both
+were made from the circuit before the replica column, on the schematic core,
+and run at tt and 0.9 V (-40 C for the read copy, 27 C for the reset copy),
+as ``signoff sim`` runs of 2026-12-25 in build/benches/runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Copy
+     - Result
+   * - Output latch of bit 5 fed from VSS in place of its sense output
+       (run d1_read)
+     - Q5 never changes, the access measure finds nothing and the run is
+       voided, so read_access and the race rows have no value and fail.
+       Before the fix for design review D1, the loop kept the previous
+       bit's time.
+   * - Write-bitline balancing without the RST_N gate (runs
+       reset_nofix_tt and probe_nofix2)
+     - The new reset case in resetcycle still reads 32 of 32 bits. WWL falls
+       to 10% 0.84 ns after RST_N, and the pair is only 0.3 V apart 1.2 ns
+       after it, so the balancing comes too late to flip the word in this
+       circuit. The cell's q dips to 0.847 V at tt and 0.853 V at sf with
+       and without the gate, from word-line coupling. The gate stays in the
+       circuit, and the case is kept, although it does not separate the two.
+
+9 Failures and fixes
 ====================
 
 Each design failure met so far is listed with its cause and its fix.

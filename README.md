@@ -41,7 +41,7 @@ The data path is shown below.
 
 The core is drawn, and every macro bench simulates its extracted netlist (capacitance only) with the periphery, the control logic and the kit buffers from their SPICE netlists. The bit cell stays on its schematic, so hold_snm, write_margin and retention_0v7 are schematic figures, as the Cahrow specification states them. The sense and keeper benches build one column from the cell and column schematics, with the extracted core's wire capacitance as their loads, and the decoder bench loads the decoder with kit devices and wire estimates. In build/signoff/cahrow/spec/values.csv the sign-off command labels every row "schematic". The core in each macro run is nevertheless the extracted one, as each run's cells.spice shows (the core with its 10,127 extracted capacitors).
 
-The figures in the following table come from the CI run of 2026-12-25 from 08:52 to 09:25 on a clean clone of commit 3723edf (`.ci/run`, whose `signoff run signoff/cahrow.toml` wrote its report to build/signoff/cahrow). The macro runs use KLU, Gear and a relative tolerance of 1e-4, and pattern and march set 1e-3 in their decks. Rows with more than one point give the worst point, and every row was measured at all of its points.
+The figures in the following table come from the CI run of 2026-12-25 from 09:47 to 10:26 on a clean clone of commit 52b5644 (`.ci/run`, whose `signoff run signoff/cahrow.toml` wrote its report to build/signoff/cahrow). The CI run of 08:52 on commit 3723edf, before resetcycle and the decoder bench changed their tolerances, gave the same figure for every row. The macro runs use KLU, Gear and a relative tolerance of 1e-4, except where a deck sets its own (section 6). Rows with more than one point give the worst point, and every row was measured at all of its points.
 
 | Row | Figure | Limit | Result | Worst at | Netlist |
 |---|---|---|---|---|---|
@@ -116,22 +116,22 @@ Standby is entered by clocking one idle cycle (CE low) and then stopping CLK low
 
 ## 6 Benches and CPU time
 
-Each bench is a plain ngspice deck in benches/. The macro benches drive every input through kit buffers with 0.1 ns source edges and load each Q with 10 fF. The read and resetcycle benches run a 14 ns clock and the other macro benches 20 ns. The time of each bench in the CI run of 08:52 is given in the following table, as the total analysis time that ngspice printed in each run's log.
+Each bench is a plain ngspice deck in benches/. The macro benches drive every input through kit buffers with 0.1 ns source edges and load each Q with 10 fF. The read and resetcycle benches run a 14 ns clock and the other macro benches 20 ns. Pattern, march and the decoder bench set a relative tolerance of 1e-3 in their decks, and resetcycle 3e-4 (doc/notes.rst, section 6). The time of each bench in the two CI runs is given in the following table, as the total analysis time that ngspice printed in each run's log.
 
-| Bench | Runs in CI | Analysis time per run | Total |
-|---|---|---|---|
-| pattern | 6 | 645 to 726 s | 70 min |
-| read | 20 | 198 to 263 s | 75 min |
-| resetcycle | 5 | 356 to 408 s | 31 min |
-| march | 1 | 642 s | 11 min |
-| sense | 65, and 60 more for the keeper fault | 9 to 13 s | 12 min, and about 12 min |
-| decode | 10, and 10 more for the decoder fault | 38 to 55 s | 8 min, and about 8 min |
-| energy | 1 | 349 s | 6 min |
-| leakage | 1 | 95 s | 2 min |
-| keeper | 4 | 4 to 7 s | 0.4 min |
-| snm, wm, retention | 300, 300 and 30 | under 1 s (DC and short runs, no time printed) | |
+| Bench | Runs in CI | Per run, CI run of 09:47 | Total, 09:47 | Total, 08:52 |
+|---|---|---|---|---|
+| pattern | 6 | 786 to 861 s | 83 min | 70 min |
+| read | 20 | 253 to 301 s | 92 min | 75 min |
+| resetcycle | 5 | 254 to 286 s | 22 min | 31 min (reltol 1e-4) |
+| march | 1 | 760 s | 13 min | 11 min |
+| sense | 65, and 60 more for the keeper fault | 11 to 19 s | 16 min, and about 16 min | 12 min, and about 12 min |
+| decode | 10, and 10 more for the decoder fault | 25 to 40 s | 5 min, and about 5 min | 8 min, and about 8 min (reltol 1e-4) |
+| energy | 1 | 412 s | 7 min | 6 min |
+| leakage | 1 | 127 s | 2 min | 2 min |
+| keeper | 4 | 4 to 6 s | 0.4 min | 0.4 min |
+| snm, wm, retention | 300, 300 and 30 | under 1 s (DC and short runs, no time printed) | | |
 
-The whole CI run took 33 minutes of real time and 246 CPU minutes (user and system time of `.ci/run` and every process under it) on 8 cores, of which the core's own sign-off (DRC, LVS, extraction, its leakage bench and its fault) took under 2 minutes. The budget is 200 CPU minutes, so that a 2-core runner ends within CI's 120 minutes, so the row ci_time stands in signoff/pending.
+The CI run of 09:47 took 39 minutes of real time and 276 CPU minutes (user and system time of `.ci/run` and every process under it) on 8 cores, and the run of 08:52 took 33 minutes and 246 CPU minutes. Every bench whose deck did not change ran 15 to 25% longer in the later run, so the machine's speed varies by that much between runs. The core's own sign-off (DRC, LVS, extraction, its leakage bench and its fault) takes under 2 minutes. The budget is 200 CPU minutes, so that a 2-core runner ends within CI's 120 minutes, and it is not met: at 246 to 276 CPU minutes a 2-core runner would need 123 to 138 minutes. The row ci_time stands in signoff/pending.
 
 ## 7 Sources
 
