@@ -276,7 +276,7 @@ foreach window 1 2 3
     let total = rail_vssc + rail_vss
     echo "window $window core $core: vssc $&rail_vssc uA, vss $&rail_vss uA, bitlines $&level_v V"
     if $window eq 1
-      if total > array_ua
+      if total > balanced_ua
         let balanced_ua = total
         let balanced_wbl_v = level_v
       end
