@@ -57,11 +57,14 @@ module cahrow_ctrl (
 
     // Data latches
     // The enable is glitch-free because CLK closes it at the rising edge before
-    // wr_q can change, and wr_q is stable at the falling edge.
+    // wr_q can change, and wr_q is stable at the falling edge. The reset leaves
+    // no latch unknown before the first write.
     assign data_open = !CLK && wr_q;
 
     always_latch
-        if (data_open)
+        if (!RST_N)
+            d_l <= '0;
+        else if (data_open)
             d_l <= d_q;
 
 endmodule

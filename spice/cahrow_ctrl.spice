@@ -13,22 +13,22 @@ xa_q0_reg A_Q0 CLK A0 _1_ VDD VSS sg13g2_dfrbpq_1
 xa_q1_reg A_Q1 CLK A1 _1_ VDD VSS sg13g2_dfrbpq_1
 xa_q2_reg A_Q2 CLK A2 _1_ VDD VSS sg13g2_dfrbpq_1
 xa_q3_reg A_Q3 CLK A3 _1_ VDD VSS sg13g2_dfrbpq_1
-xd_l0_latch D_L0 d_q0 data_open VDD VSS sg13g2_dlhq_1
-xd_l10_latch D_L10 d_q10 data_open VDD VSS sg13g2_dlhq_1
-xd_l11_latch D_L11 d_q11 data_open VDD VSS sg13g2_dlhq_1
-xd_l12_latch D_L12 d_q12 data_open VDD VSS sg13g2_dlhq_1
-xd_l13_latch D_L13 d_q13 data_open VDD VSS sg13g2_dlhq_1
-xd_l14_latch D_L14 d_q14 data_open VDD VSS sg13g2_dlhq_1
-xd_l15_latch D_L15 d_q15 data_open VDD VSS sg13g2_dlhq_1
-xd_l1_latch D_L1 d_q1 data_open VDD VSS sg13g2_dlhq_1
-xd_l2_latch D_L2 d_q2 data_open VDD VSS sg13g2_dlhq_1
-xd_l3_latch D_L3 d_q3 data_open VDD VSS sg13g2_dlhq_1
-xd_l4_latch D_L4 d_q4 data_open VDD VSS sg13g2_dlhq_1
-xd_l5_latch D_L5 d_q5 data_open VDD VSS sg13g2_dlhq_1
-xd_l6_latch D_L6 d_q6 data_open VDD VSS sg13g2_dlhq_1
-xd_l7_latch D_L7 d_q7 data_open VDD VSS sg13g2_dlhq_1
-xd_l8_latch D_L8 d_q8 data_open VDD VSS sg13g2_dlhq_1
-xd_l9_latch D_L9 d_q9 data_open VDD VSS sg13g2_dlhq_1
+xd_l0_latch D_L0 d_q0 data_open RST_N VDD VSS sg13g2_dlhrq_1
+xd_l10_latch D_L10 d_q10 data_open RST_N VDD VSS sg13g2_dlhrq_1
+xd_l11_latch D_L11 d_q11 data_open RST_N VDD VSS sg13g2_dlhrq_1
+xd_l12_latch D_L12 d_q12 data_open RST_N VDD VSS sg13g2_dlhrq_1
+xd_l13_latch D_L13 d_q13 data_open RST_N VDD VSS sg13g2_dlhrq_1
+xd_l14_latch D_L14 d_q14 data_open RST_N VDD VSS sg13g2_dlhrq_1
+xd_l15_latch D_L15 d_q15 data_open RST_N VDD VSS sg13g2_dlhrq_1
+xd_l1_latch D_L1 d_q1 data_open RST_N VDD VSS sg13g2_dlhrq_1
+xd_l2_latch D_L2 d_q2 data_open RST_N VDD VSS sg13g2_dlhrq_1
+xd_l3_latch D_L3 d_q3 data_open RST_N VDD VSS sg13g2_dlhrq_1
+xd_l4_latch D_L4 d_q4 data_open RST_N VDD VSS sg13g2_dlhrq_1
+xd_l5_latch D_L5 d_q5 data_open RST_N VDD VSS sg13g2_dlhrq_1
+xd_l6_latch D_L6 d_q6 data_open RST_N VDD VSS sg13g2_dlhrq_1
+xd_l7_latch D_L7 d_q7 data_open RST_N VDD VSS sg13g2_dlhrq_1
+xd_l8_latch D_L8 d_q8 data_open RST_N VDD VSS sg13g2_dlhrq_1
+xd_l9_latch D_L9 d_q9 data_open RST_N VDD VSS sg13g2_dlhrq_1
 xd_q0_reg d_q0 data_clock D0 _1_ VDD VSS sg13g2_dfrbpq_1
 xd_q10_reg d_q10 data_clock D10 _1_ VDD VSS sg13g2_dfrbpq_1
 xd_q11_reg d_q11 data_clock D11 _1_ VDD VSS sg13g2_dfrbpq_1

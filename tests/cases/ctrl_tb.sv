@@ -52,8 +52,10 @@ module ctrl_tb;
             ref_dq = D;
 
         #5 {RST_N, CE, WE, A, D} = {reset_n, ce, we, address, data};
-        if (!RST_N)
+        if (!RST_N) begin
             {ref_rd, ref_wr, ref_wrl} = 3'b000;
+            ref_dl = '0;
+        end
         #3 check("high");
 
         #2 CLK = 1'b0;
@@ -72,7 +74,7 @@ module ctrl_tb;
         {ref_rd, ref_wr, ref_wrl} = 3'b000;
         ref_a = 'x;
         ref_dq = 'x;
-        ref_dl = 'x;
+        ref_dl = '0;
 
         // Reset, then write, read, idle, write, read
         {RST_N, CE, WE, A, D} = {1'b0, 1'b1, 1'b1, 4'd5, 16'ha5c3};
