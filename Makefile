@@ -10,17 +10,21 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CYCLES   := $(wildcard benches/*.cycles)
 STIMULI  := $(CYCLES:.cycles=.stim)
 NETLISTS := cells/cahrow_bitcell.spice cells/cahrow_column.spice
+SETUP_HOLD := a d ce we rst
 GENERATED := $(NETLISTS) spice/cahrow_core.spice spice/cahrow_ctrl.spice $(STIMULI) \
-             benches/leakage.ic benches/powerup.ic benches/powerup_blocks.ic
+             benches/leakage.ic benches/powerup.ic benches/powerup_blocks.ic \
+             $(SETUP_HOLD:%=benches/setuphold_%.sp)
 
 .PHONY: all views test check signoff generated sizing clean
-.PHONY: crossings
+.PHONY: crossings setup-hold
 .PHONY: layout layout-rules layout-picture
 
 # ==============================================================================
 # Typical pattern
 # ==============================================================================
 all: views
+	@echo "== pattern bench on the extracted core at tt, 1.2 V, 27 C: one run of about"
+	@echo "   15 minutes on one core, which prints nothing until it ends"
 	signoff sim signoff/cahrow.toml pattern --corner tt
 
 # ==============================================================================
@@ -37,6 +41,9 @@ benches/%.stim: benches/%.cycles benches/vectors.tcl
 
 benches/leakage.ic benches/powerup.ic benches/powerup_blocks.ic &: benches/cell_ic.tcl
 	tclsh benches/cell_ic.tcl
+
+$(SETUP_HOLD:%=benches/setuphold_%.sp) &: benches/setuphold.tcl
+	tclsh benches/setuphold.tcl
 
 # ==============================================================================
 # Checks
@@ -74,6 +81,17 @@ crossings:
 	done
 	signoff sim signoff/cahrow.toml read --corner ss --at vdd=0.9 --at temp=27 \
 	    --out build/crossings/read_ss_0v9_27 -j 1
+
+# Input setup and hold at ss, 0.9 V, -40 C on transistors, one run for each
+# input group (make -j 5 setup-hold)
+setup-hold: $(SETUP_HOLD:%=build/setuphold/%.log)
+
+build/setuphold/%.log: benches/setuphold_%.sp spice/cahrow_ctrl.spice
+	@mkdir -p build/setuphold
+	@echo "== setup and hold of input group $*, ss, 0.9 V, -40 C"
+	signoff sim signoff/cahrow.toml setuphold_$* --corner ss --at vdd=0.9 --at temp=-40 \
+	    --out build/setuphold/$* -j 1 > $@.part
+	mv $@.part $@
 
 # ==============================================================================
 # Core layout
