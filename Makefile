@@ -16,7 +16,7 @@ GENERATED := $(NETLISTS) spice/cahrow_core.spice spice/cahrow_ctrl.spice $(STIMU
              $(SETUP_HOLD:%=benches/setuphold_%.sp)
 
 .PHONY: all views test check signoff generated sizing clean
-.PHONY: crossings setup-hold
+.PHONY: crossings setup-hold plots
 .PHONY: layout layout-rules layout-picture
 
 # ==============================================================================
@@ -92,6 +92,16 @@ build/setuphold/%.log: benches/setuphold_%.sp spice/cahrow_ctrl.spice
 	signoff sim signoff/cahrow.toml setuphold_$* --corner ss --at vdd=0.9 --at temp=-40 \
 	    --out build/setuphold/$* -j 1 > $@.part
 	mv $@.part $@
+
+# Datasheet plots: the read bench at ss, -40 C from 0.9 to 1.32 V, the hold
+# butterfly at tt, 0.9 V, and the plots drawn from them by gnuplot
+plots:
+	@echo "== read bench at ss, -40 C, five supplies (about 6 minutes on 5 cores)"
+	signoff sim signoff/cahrow.toml read --corner ss --at temp=-40 --at vdd=0.9,1.0,1.1,1.2,1.32 \
+	    --out build/plots/read -j 5
+	@echo "== hold butterfly at tt, 0.9 V"
+	signoff sim signoff/cahrow.toml snm --corner tt --at vdd=0.9 --samples 0 --out build/plots/snm -j 1
+	tclsh doc/plots.tcl build/plots doc
 
 # ==============================================================================
 # Core layout

@@ -106,6 +106,27 @@ foreach block ctrl phase dec core wdrv dout
   echo "{$block}_pj = $&block_pj"
 end
 
+* Writes of 0x0000 to word 5 and of 0xFFFF over 0x0000 to word 3, for the
+* datasheet, in the same windows
+compose write_starts values 50e-9 70e-9
+let write_pj = 0
+foreach number 1 2
+  let write = $number - 1
+  let start = write_starts[write]
+  let stop = start + 20e-9
+  let energy_pj = 0
+  foreach block ctrl phase dec core wdrv dout
+    let charge = -1
+    meas tran charge integ i(v$block) from=$&start to=$&stop
+    let energy_pj = energy_pj - 1e12 * charge * supply
+  end
+  echo "write{$number}_pj = $&energy_pj"
+  if energy_pj > write_pj
+    let write_pj = energy_pj
+  end
+end
+echo "write_pj = $&write_pj"
+
 * A wrong word voids the figure
 echo "bits_wrong = $&bits_wrong"
 if bits_wrong = 0

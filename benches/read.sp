@@ -62,9 +62,17 @@ save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 + v(xdut.xblocks.wwl4) v(xdut.xblocks.wwl5) v(xdut.xblocks.wwl6) v(xdut.xblocks.wwl7)
 + v(xdut.xblocks.wwl8) v(xdut.xblocks.wwl9) v(xdut.xblocks.wwl10) v(xdut.xblocks.wwl11)
 + v(xdut.xblocks.wwl12) v(xdut.xblocks.wwl13) v(xdut.xblocks.wwl14) v(xdut.xblocks.wwl15)
++ v(xdut.xblocks.xcore.rbl0) v(xdut.xblocks.xcore.rbl_rep) v(xdut.xblocks.rso) v(xdut.xblocks.le)
 run
 setplot tran1
 let half = supply / 2
+
+* Waveforms of both reads for the datasheet (doc/plots.tcl)
+set wr_singlescale
+set wr_vecnames
+wrdata read_waves.txt v(clk) v(xdut.xblocks.rwl15) v(xdut.xblocks.rwl0)
++ v(xdut.xblocks.xcore.rbl0) v(xdut.xblocks.xcore.rbl_rep) v(xdut.xblocks.rso)
++ v(xdut.xblocks.le) v(q0)
 
 * ==============================================================================
 * Cycle edges

@@ -64,12 +64,6 @@ set header {
 .include ../spice/cahrow_ctrl.spice
 .csparam supply={vdd}
 
-.param t_a=100n  a_old=0 a_new=0
-.param t_d=9n    d_old=0 d_new=1
-.param t_ce=100n ce_old=1 ce_new=1
-.param t_we=100n we_old=1 we_new=1
-.param t_rst=1n  rst_old=0 rst_new=1
-
 * ==============================================================================
 * Supplies and sources
 * ==============================================================================
@@ -81,14 +75,16 @@ vclk clk_in 0 pwl(0 0 4n 0 4.1n {vdd} 9n {vdd} 9.1n 0 14n 0 14.1n {vdd} 19n {vdd
 xbclk clk clk_in vin vss sg13g2_buf_4
 xclkload clk clk_phase vdd vss cahrow_inv wn=0.5u wp=1u
 
-vrst rst_in 0 pwl(0 {rst_old*vdd} {t_rst} {rst_old*vdd} {t_rst+0.1n} {rst_new*vdd})
+* Defaults: reset released at 1 ns, CE and WE high, A at 0, D from 0x0000 to
+* 0xFFFF at 9 ns. The group under test has its source rewritten by alter.
+vrst rst_in 0 pwl(0 0 1n 0 1.1n {vdd})
 xbrst rst_n rst_in vin vss sg13g2_buf_2
-vce ce_in 0 pwl(0 {ce_old*vdd} {t_ce} {ce_old*vdd} {t_ce+0.1n} {ce_new*vdd})
+vce ce_in 0 pwl(0 {vdd} 100n {vdd})
 xbce ce ce_in vin vss sg13g2_buf_2
-vwe we_in 0 pwl(0 {we_old*vdd} {t_we} {we_old*vdd} {t_we+0.1n} {we_new*vdd})
+vwe we_in 0 pwl(0 {vdd} 100n {vdd})
 xbwe we we_in vin vss sg13g2_buf_2
-va a_in 0 pwl(0 {a_old*vdd} {t_a} {a_old*vdd} {t_a+0.1n} {a_new*vdd})
-vd d_in 0 pwl(0 {d_old*vdd} {t_d} {d_old*vdd} {t_d+0.1n} {d_new*vdd})
+va a_in 0 pwl(0 0 100n 0)
+vd d_in 0 pwl(0 0 9n 0 9.1n {vdd})
 }
 
 for {set bit 0} {$bit < 4} {incr bit} {
@@ -111,8 +107,9 @@ xctrl clk rst_n ce we a0 a1 a2 a3
 * ==============================================================================
 * Bisection
 * ==============================================================================
-* The switching time of the source is bisected over 4 ns to 31 ps. The figure
-* is then taken between the pins, clock and input at half supply, in the
+* The switching time of the source is bisected over 4 ns to 31 ps, with the
+* source rewritten by alter so that the models are read once. The figure is
+* then taken between the pins, clock and input at half supply, in the
 * last passing run. A test whose passing end fails, or whose failing end
 * passes, prints no figure.
 
@@ -140,16 +137,14 @@ foreach test $tests {
         set expected $old
     }
     set pin [dict get {a a0 d d0 ce ce we we rst rst_n} $group]
+    set source v$group
     set name "${kind}_${group}"
     if {$group ne "rst"} {
         append name [expr {$new ? "_rise" : "_fall"}]
     }
 
     append deck "\n* $name\n"
-    append deck "alterparam ${group}_old=$old\nalterparam ${group}_new=$new\n"
-    if {$group ne "d"} {
-        append deck "alterparam t_d=9n\nalterparam d_old=0\nalterparam d_new=1\n"
-    }
+    append deck "let old = $old * supply\nlet new = $new * supply\n"
     append deck "let passing = 3e-9\nlet failing = -1e-9\n"
     append deck "let step = 0\nlet valid = 1\n"
     append deck "while step < 9\n"
@@ -157,8 +152,9 @@ foreach test $tests {
     append deck "    if step = 1\n      let offset = failing\n    else\n"
     append deck "      let offset = (passing + failing) / 2\n    end\n  end\n"
     append deck "  let switch = 14e-9 + ($sign * offset) - 0.05e-9\n"
-    append deck "  alterparam t_$group = \$&switch\n"
-    append deck "  reset\n  tran 0.02n 23n\n"
+    append deck "  let switched = switch + 0.1e-9\n"
+    append deck "  alter @$source\[pwl\] = \[ 0 \$&old \$&switch \$&old \$&switched \$&new 100e-9 \$&new \]\n"
+    append deck "  tran 0.02n 23n\n"
     append deck "  let good = 1\n"
     set high {}
     set low {}
@@ -185,7 +181,9 @@ foreach test $tests {
 
     # Last passing run, measured between the pins
     append deck "let switch = 14e-9 + ($sign * passing) - 0.05e-9\n"
-    append deck "alterparam t_$group = \$&switch\nreset\ntran 0.02n 23n\n"
+    append deck "let switched = switch + 0.1e-9\n"
+    append deck "alter @$source\[pwl\] = \[ 0 \$&old \$&switch \$&old \$&switched \$&new 100e-9 \$&new \]\n"
+    append deck "tran 0.02n 23n\n"
     append deck "meas tran t_clock when v(clk)=half rise=2\n"
     set edge [expr {$new ? "rise" : "fall"}]
     append deck "meas tran t_input when v($pin)=half $edge=1\n"
@@ -196,15 +194,6 @@ foreach test $tests {
     }
     append deck "if valid = 1\n  echo \"${name}_ns = \$&figure\"\nelse\n"
     append deck "  echo \"$name: the bisection bounds do not bracket the edge\"\nend\n"
-    append deck "alterparam t_$group=100n\n"
-    append deck "alterparam ${group}_old=[dict get {a 0 d 0 ce 1 we 1 rst 0} $group]\n"
-    append deck "alterparam ${group}_new=[dict get {a 0 d 1 ce 1 we 1 rst 1} $group]\n"
-    if {$group eq "d"} {
-        append deck "alterparam t_d=9n\n"
-    }
-    if {$group eq "rst"} {
-        append deck "alterparam t_rst=1n\n"
-    }
     dict append decks $group $deck
 }
 
