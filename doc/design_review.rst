@@ -350,9 +350,12 @@ reading, D8 to D12 from the second.
      - The logic's reset test would see unknown outputs, because d_l and
        the address registers have no reset.
      - medium
-     - d_l from the kit's latch with reset, the reset test with the clock
-       running.
-     - Not built yet (pending: reset)
+     - d_l from the kit's latch with reset (sg13g2_dlhrq_1), the reset test
+       with the clock running and the inputs driven. The address registers
+       keep no reset (L3).
+     - reset_unknown and reset_checked (bench reset: the control RTL, its
+       gate-level netlist and the model's Q, 62 bits). tests/reset.test
+       shows that the RTL without the d_l reset gives 16 unknown outputs.
    * - D12
      - The model would read the data RBL's capacitance, while the replica
        RBL with its load sets when the latches open.
