@@ -8,6 +8,7 @@ module cahrow_model #(
     // Replica path, each at the sense trip voltage of the corner
     parameter real VDD_V       = 1.2,      // V, supply
     parameter real C_REP_F     = 30e-15,   // F, replica RBL with its added load (extracted core)
+    parameter real C_RBL_F     = 15e-15,   // F, slowest data RBL (extracted core)
     parameter real V_TRIP_V    = 0.6,      // V, sense inverter trip (cahrow_column)
     parameter real I_READ_A    = 20e-6,    // A, replica cell read current (cahrow_bitcell)
     parameter real I_LEAK_A    = 0.1e-6,   // A, 15 unread cells on the replica RBL (cahrow_bitcell)
@@ -32,15 +33,27 @@ module cahrow_model #(
     // ==========================================================================
     // Read access
     // ==========================================================================
-    // The unread cells' leakage helps the read cell discharge the replica RBL,
-    // and the keeper opposes both.
+    // The unread cells' leakage helps the read cell discharge the RBL, and the
+    // keeper opposes both. The replica sets when every latch opens, so a Q
+    // that falls follows it. A Q that rises also waits for its own column,
+    // which the data RBL times, and a data column slower than the replica
+    // lets Q fall when the latch opens and rise when its SO arrives.
 
-    localparam real I_NET_A  = I_READ_A + I_LEAK_A - I_KEEPER_A;
-    localparam real T_RBL_S  = C_REP_F * (VDD_V - V_TRIP_V) / I_NET_A;
-    localparam real T_ACCESS_S = T_WL_S + T_RBL_S + T_SENSE_S + T_LE_S + T_OUT_S;
+    localparam real I_NET_A    = I_READ_A + I_LEAK_A - I_KEEPER_A;
+    localparam real T_REP_S    = C_REP_F * (VDD_V - V_TRIP_V) / I_NET_A;
+    localparam real T_RBL_S    = C_RBL_F * (VDD_V - V_TRIP_V) / I_NET_A;
+    localparam real T_LATCH_S  = T_WL_S + T_REP_S + T_SENSE_S + T_LE_S;
+    localparam real T_DATA_S   = T_WL_S + T_RBL_S + T_SENSE_S;
+    localparam bit  DATA_LATE  = T_DATA_S > T_LATCH_S;
 
-    localparam real T_ACCESS_NS = T_ACCESS_S * 1e9;
-    localparam real T_RWL_NS    = T_CLK_RWL_S * 1e9;
+    localparam real T_FALL_NS  = (T_LATCH_S + T_OUT_S) * 1e9;
+    localparam real T_RISE_NS  = ((DATA_LATE ? T_DATA_S : T_LATCH_S) + T_OUT_S) * 1e9;
+    localparam real T_RWL_NS   = T_CLK_RWL_S * 1e9;
+
+    initial
+        if (I_NET_A <= 0.0)
+            $fatal(1, "cahrow_model: the keeper current %g A is not below the read and leakage currents %g A",
+                   I_KEEPER_A, I_READ_A + I_LEAK_A);
 
     // ==========================================================================
     // Registers and latches
@@ -87,13 +100,16 @@ module cahrow_model #(
     // ==========================================================================
     // A read that has not reached Q by the rising edge leaves Q unknown, because
     // the latches close with the read enable. A reset clears Q and ends a read.
+    // rwl is the selected read word line at its driver, for testbenches.
     int   read_id = 0;
     logic pending = 1'b0;
+    logic rwl     = 1'b0;
 
     task automatic clear();
         if (RST_N !== 1'b1) begin
             read_id = read_id + 1;
             pending = 1'b0;
+            rwl = 1'b0;
             Q <= (RST_N === 1'b0) ? '0 : 'x;
         end
     endtask
@@ -114,18 +130,28 @@ module cahrow_model #(
         id = read_id;
         pending = 1'b1;
         word = memory[a_q];
-        #(T_RWL_NS + T_ACCESS_NS);
+        #(T_RWL_NS);
+        if (id == read_id)
+            rwl = 1'b1;
+        #(T_FALL_NS);
         if (id == read_id) begin
+            Q <= DATA_LATE ? '0 : word;
+            pending = DATA_LATE;
+        end
+        #(T_RISE_NS - T_FALL_NS);
+        if (id == read_id && DATA_LATE) begin
             pending = 1'b0;
             Q <= word;
         end
     end
 
-    always @(negedge rden)
+    always @(negedge rden) begin
+        rwl = 1'b0;
         if (pending && RST_N) begin
             read_id = read_id + 1;
             pending = 1'b0;
             Q <= 'x;
         end
+    end
 
 endmodule
