@@ -307,7 +307,12 @@ proc model::main {} {
     set c_rep [figure c_rep_ff [expr {1e15 * [dict get $views c_wire] + $c_device}]]
     figure c_rbl_column [dict get $views data_column]
     set c_rbl [figure c_rbl_ff [expr {1e15 * [dict get $views c_data_wire] + $c_data_device}]]
-    figure t_rbl_ns [expr {$c_rep * ($vdd - $v_trip) / ($i_read + $i_leak - $i_keeper)}]
+    # A keeper stronger than the read stops the model later, after the
+    # transistor read has been printed.
+    set i_net [expr {$i_read + $i_leak - $i_keeper}]
+    if {$i_net > 0} {
+        figure t_rbl_ns [expr {$c_rep * ($vdd - $v_trip) / $i_net}]
+    }
 
     # Delays of the blocks
     set delays [block_delays [spice model_sense.sp {at_trip_s at_rso_s at_le_s at_q_fall_s at_q_rise_s}]]
