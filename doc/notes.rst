@@ -459,3 +459,182 @@ Each design failure met so far is listed with its cause and its fix.
        margin as 1e-4 at every corner. Pattern and march set 1e-3, where
        their bits and printed read margins were unchanged at tt and ss
        (section 6).
+
+10 Model
+========
+
+The real-number model (rtl/cahrow_model.sv) computes the read access from the
+replica path, t = t_wl + C_rep (VDD - V_trip) / (I_read + I_leak - I_keeper)
++ t_sense + t_le + t_out. The model testbench (bench model, benches/model.tcl)
+takes each term from short block runs at the corner of the row:
+
+- V_trip, I_read, I_leak and I_keeper from a DC run of the replica column at
+  the sense trip (benches/model_trip.sp). The leakage of the 72 load devices
+  is printed apart and left out of I_leak. It is at most 0.12% of the read
+  current.
+- C_rep as the extracted wire capacitance of the replica RBL, summed from the
+  extracted netlist, plus the devices' own capacitance on that net, taken as
+  the charge difference of a ramp from VDD to the trip and back
+  (benches/model_charge.sp). The same is done for the widest data RBL.
+- t_sense, t_le and t_out from the extracted replica column with the phase
+  block, 16 output latches and their 10 fF loads (benches/model_sense.sp).
+- t_wl and the delay from CLK to RWL from the phase block, the decoder and
+  the extracted row 15 (benches/model_wordline.sp).
+
+The model then runs in Icarus, and one read of word 15 on the extracted core
+with the decoder, phase block, write drivers and output latches
+(benches/model_read.sp) gives the transistor access, RWL 50% to Q 50%, the
+worse edge. The runs below were made with ``signoff sim signoff/cahrow.toml
+model --corner X --at vdd=0.9 --at temp=-40,85`` on 2026-12-25, commit
+87c2355 (run folders build/model_all).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, temperature
+     - Transistors (ns)
+     - Model (ns)
+     - Error (%)
+     - C_rep (fF)
+     - C_rbl (fF)
+   * - tt, -40 C
+     - 2.854
+     - 2.706
+     - 5.18
+     - 50.85
+     - 21.77
+   * - tt, 85 C
+     - 2.322
+     - 2.194
+     - 5.51
+     - 51.50
+     - 22.40
+   * - ss, -40 C
+     - 4.207
+     - 3.986
+     - 5.25
+     - 50.85
+     - 21.38
+   * - ss, 85 C
+     - 3.354
+     - 3.161
+     - 5.76
+     - 51.35
+     - 21.84
+   * - ff, -40 C
+     - 1.954
+     - 1.857
+     - 4.97
+     - 51.13
+     - 22.46
+   * - ff, 85 C
+     - 1.666
+     - 1.587
+     - 4.77
+     - 51.70
+     - 22.91
+   * - sf, -40 C
+     - 3.066
+     - 2.943
+     - 4.02
+     - 51.06
+     - 21.90
+   * - sf, 85 C
+     - 2.442
+     - 2.323
+     - 4.86
+     - 51.82
+     - 22.67
+   * - fs, -40 C
+     - 2.670
+     - 2.502
+     - 6.31
+     - 50.63
+     - 21.61
+   * - fs, 85 C
+     - 2.239
+     - 2.103
+     - 6.05
+     - 51.19
+     - 22.15
+
+The replica RBL carries 20.0 fF of wire and 30.7 to 31.8 fF of devices, 2.3
+to 2.4 times the widest data RBL, so a model that took the data RBL's
+capacitance would be about 30% fast (design review D12). A falling Q is the
+later edge at every point.
+
+The model is 4 to 6% fast at every point. Every term agrees with the same
+interval in the transistor read within about 1%, except the replica
+discharge, which takes 0.09 to 0.21 ns longer in the read. In the block run
+RWL rises in 68 ps (10 to 90%), and the discharge takes 1.696 ns against the
+equation's 1.697 ns at ss, -40 C. Driven by the decoder across the whole row,
+RWL15 rises in 385 ps, and the read stack conducts fully only near VDD. t_wl,
+taken from 50% to 50%, cannot carry that slope, and it is 0 with the
+capacitance-only extraction. The slope is not modelled, because the row is
+met with a margin of more than half its limit.
+
+A maximum time step of 50 ps in place of 10 ps moved the transistor access
+by 0.2% at ss, -40 C and 0.1% at ff, 85 C and cut its run time to a third.
+The block runs moved by less than 1.3% on any one term and 0.4% on their
+sum, so the testbench uses 50 ps. One point takes 56 to 63 CPU seconds, two
+thirds of it in the transistor read.
+
+The known-answer test (tests/model.test) runs the model in Icarus with
+I_leak at half of I_read and C_rep unequal to C_rbl, in both orders, and
+checks the access within 2 ps. With the sign of the leakage flipped, or with
+C_rbl in place of C_rep, three of its tests fail each time.
+
+The keeper fault (tests/faults/keeper_logic_sized.patch) was run once
+against the model testbench at ss, 0.9 V, -40 and 85 C, in a patched copy.
+I_keeper rose from 1.14 to 48.4 uA at -40 C and from 0.80 to 51.3 uA at
+85 C, above the read current (13.8 and 16.2 uA). The model then has no
+access time, stops with an error, and model_agreement fails. The transistor
+read stayed at 4.207 and 3.354 ns, because the patch edits the column
+schematic and the layout script draws its own keeper, so the extracted core
+does not see it.
+
+Note that the extracted core's capacitors are the same at every capacitance
+corner (rbl_rep 19.97 fF at tt, ss and ff), while the kit's wire-load
+subcircuit scales by 1.1 at wcs. A 10% higher wire capacitance on both read
+bitlines would add about 0.07 ns to the replica discharge at ss, -40 C,
+0.9 V (0.1 times 20 fF over 51 fF of 1.70 ns), which leaves the read access
+near 4.3 ns against 6 ns. This estimate stands in until the extraction
+follows the corner, and the item is listed in signoff/pending.
+
+11 Control logic testbench and reset test
+=========================================
+
+The logic testbench (bench logic, benches/logic_tb.sv) drives the model,
+which contains the control RTL, with directed and random cycles from a fixed
+seed and compares Q with a reference memory. Q is checked 1 ns after each
+rising edge (held) and 1 ns before the next one (a read's word, or held).
+The directed cases write every word with its own value and read it back,
+write and read back to back at the same and other words, read a word just
+written, run idle cycles with WE low and high, pulse RST_N in the high and
+low phase of a write and of a read, hold a reset over several cycles with
+the clock running, and stop the clock low for 1 us after a write and an
+idle cycle. They are followed by 1000 random cycles at 20 ns, with a reset
+in one cycle of 40, and 300 at 14 ns. A write cut short by a reset in its
+low phase leaves its word unknown in the reference, which is then not
+checked until it is written again (34 reads skipped in the run below).
+
+The reset test (bench reset, benches/reset_tb.sv) holds RST_N low for four
+cycles with the clock running and random inputs, and checks every output
+bit in both phases of the last two reset cycles and of one idle cycle after
+the release: the model's Q, the control RTL and its gate-level netlist from
+Yosys, 62 bits in all. tests/reset.test runs a copy of the RTL without the
+d_l reset and a copy of the netlist with the d_l reset pins tied high, and
+each reports 16 unknown outputs.
+
+The runs of 2026-12-25 on commit 295599c gave 3,002 checks with no failure
+and 62 outputs checked with none unknown, in about one second each. With
+the planted fault tests/faults/ctrl_address_gated.patch (the address
+registers on the data registers' gated clock) the logic testbench reported
+2,459 failures. Copies with other slips were also run and not kept. The
+testbench caught d_l fed from the D pin, the data clock gate enabled in
+reads, the address registers on the falling edge, wr_q without reset, Q not
+cleared by reset, a read delivered after a reset and a wrong word read. It
+cannot see, in a zero-delay run, a clock gate enabled by CE alone or d_l
+open in every low phase (both only cost energy), wr_l transparent in the
+high phase (the race that race_write covers on transistors), or wren
+without the RST_N gate (the word affected is the one already unknown).
