@@ -31,6 +31,7 @@ views: $(GENERATED) layout
 include cells/netlist.mk
 include spice/core.mk
 include synth/synth.mk
+include flow/flow.mk
 
 benches/%.stim: benches/%.cycles benches/vectors.tcl
 	tclsh benches/vectors.tcl $<

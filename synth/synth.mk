@@ -5,13 +5,8 @@
 PDK_ROOT            ?= /opt/pdk
 CTRL_STDCELL        := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 CTRL_LIBERTY        := $(CTRL_STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
-CTRL_CELLS          := $(CTRL_STDCELL)/spice/sg13g2_stdcell.spice
 
 # Gate-level netlist
 build/synth/cahrow_ctrl.v: rtl/cahrow_ctrl.sv synth/cahrow_ctrl.tcl $(CTRL_LIBERTY)
 	mkdir -p build/synth
 	PDK_ROOT=$(PDK_ROOT) yosys -q -l build/synth/cahrow_ctrl.log -c synth/cahrow_ctrl.tcl
-
-# SPICE subcircuit
-spice/cahrow_ctrl.spice: build/synth/cahrow_ctrl.v synth/spice.tcl $(CTRL_CELLS)
-	tclsh synth/spice.tcl -source rtl/cahrow_ctrl.sv $< $(CTRL_CELLS) $@

@@ -1,0 +1,54 @@
+# ------------------------------------------------------------------------------
+# config.mk   ORFS design configuration of the control logic
+# ------------------------------------------------------------------------------
+# CAHROW_ROOT and CAHROW_SDC come from flow/flow.tcl.
+
+export DESIGN_NAME          = cahrow_ctrl
+export DESIGN_NICKNAME      = cahrow_ctrl
+export PLATFORM             = ihp-sg13g2
+
+# ==============================================================================
+# Netlist and constraints
+# ==============================================================================
+# The flow starts from the project's own Yosys netlist, which keeps the kit's
+# latches with reset and the clock gate that the RTL names.
+export VERILOG_FILES        = $(CAHROW_ROOT)/rtl/cahrow_ctrl.sv
+export SYNTH_NETLIST_FILES  = $(CAHROW_ROOT)/build/synth/cahrow_ctrl.v
+export SDC_FILE             = $(CAHROW_SDC)
+
+# ==============================================================================
+# Corners
+# ==============================================================================
+STDCELL                     = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+export CORNERS              = slow fast
+export SLOW_LIB_FILES       = $(STDCELL)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES       = $(STDCELL)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+export TYP_LIB_FILES        = $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+export LIB_FILES            = $(TYP_LIB_FILES)
+export CDL_FILE             = $(STDCELL)/cdl/sg13g2_stdcell.cdl
+
+# ==============================================================================
+# Floorplan and placement
+# ==============================================================================
+export CORE_UTILIZATION     = 30
+export PLACE_DENSITY        = 0.60
+export MAKE_TRACKS          = $(CAHROW_ROOT)/flow/tracks.tcl
+
+# ==============================================================================
+# Clock tree and repair
+# ==============================================================================
+# The kit's fanout limit of 8 binds the clock tree as well.
+export CTS_CLUSTER_SIZE     = 8
+export CTS_BUF_DISTANCE     = 100
+export HOLD_SLACK_MARGIN    = 0.05
+
+# Timing is repaired after the tree in flow/post_cts.tcl, against the SDC read
+# again with propagated clocks.
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL         = $(CAHROW_ROOT)/flow/post_cts.tcl
+
+# ==============================================================================
+# Routing and fill
+# ==============================================================================
+export FASTROUTE_TCL        = $(CAHROW_ROOT)/flow/fastroute.tcl
+export FILL_CELLS           = sg13g2_fill_1 sg13g2_fill_2

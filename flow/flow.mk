@@ -1,0 +1,20 @@
+# ------------------------------------------------------------------------------
+# flow.mk   Routed control netlist as SPICE of kit cells
+# ------------------------------------------------------------------------------
+
+CTRL_RUN            := build/flow
+CTRL_ROUTED         := $(CTRL_RUN)/results/ihp-sg13g2/cahrow_ctrl/base
+CTRL_CDL            := $(CTRL_STDCELL)/cdl/sg13g2_stdcell.cdl
+CTRL_CELLS          := $(CTRL_STDCELL)/spice/sg13g2_stdcell.spice
+CTRL_FLOW           := flow/flow.tcl flow/reports.tcl flow/timing.tcl flow/config.mk flow/cahrow_ctrl.sdc \
+                       flow/post_cts.tcl flow/tracks.tcl flow/fastroute.tcl
+
+# Stock OpenROAD flow, with its figures
+$(CTRL_ROUTED)/6_final.cdl $(CTRL_ROUTED)/6_final.spef &: build/synth/cahrow_ctrl.v $(CTRL_FLOW)
+	tclsh flow/flow.tcl $(CTRL_RUN)
+
+# SPICE subcircuit with the routed wire capacitance
+spice/cahrow_ctrl.spice: build/synth/cahrow_ctrl.v $(CTRL_ROUTED)/6_final.cdl $(CTRL_ROUTED)/6_final.spef \
+                         flow/spice.tcl $(CTRL_CDL) $(CTRL_CELLS)
+	tclsh flow/spice.tcl build/synth/cahrow_ctrl.v $(CTRL_ROUTED)/6_final.cdl $(CTRL_ROUTED)/6_final.spef \
+	    $(CTRL_CDL) $(CTRL_CELLS) $@

@@ -1,0 +1,222 @@
+# ------------------------------------------------------------------------------
+# flow.test   Flow reports, timing script and routed SPICE writer
+# ------------------------------------------------------------------------------
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root  [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+set build [file join $root build tests flow]
+file delete -force $build
+file mkdir $build
+
+source [file join $root flow reports.tcl]
+
+proc case {name} {
+    return [file join $::cases $name]
+}
+
+proc slurp {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Writes text to a file of the build folder and returns its path
+proc spill {name text} {
+    set path [file join $::build $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# ==============================================================================
+# Route violations
+# ==============================================================================
+
+test flow-1.1 {the count is the router's last, not an iteration's} {
+    route_violations [case flow_route.json]
+} 3
+
+test flow-1.2 {garbled metrics fail} -body {
+    route_violations [spill garbled.json "\{\"detailedroute__route__drc_errors\": 3"]
+} -returnCodes error -match glob -result {*is not JSON*}
+
+test flow-1.3 {metrics without the count fail} -body {
+    route_violations [spill nocount.json "\{\"detailedroute__route__drc_errors__iter:0\": 0\}"]
+} -returnCodes error -match glob -result {*holds no detailedroute__route__drc_errors}
+
+test flow-1.4 {a count that is no whole number fails} -body {
+    route_violations [spill fraction.json "\{\"detailedroute__route__drc_errors\": 0.5\}"]
+} -returnCodes error -match glob -result {*is '0.5'}
+
+test flow-1.5 {missing metrics fail} -body {
+    route_violations [file join $build absent.json]
+} -returnCodes error -match glob -result {cannot read *}
+
+# ==============================================================================
+# Timing report
+# ==============================================================================
+
+test flow-2.1 {figures keep their signs} {
+    set figures [timing_figures [case flow_timing.rpt]]
+    list [dict get $figures worst_slack_slow_ns] [dict get $figures worst_slack_fast_ns] \
+        [dict get $figures timed_endpoints]
+} {0.1696 -0.0577 83}
+
+test flow-2.2 {an untimed endpoint fails and is named} -body {
+    timing_figures [case flow_untimed.rpt]
+} -returnCodes error -result {untimed endpoints: a_q[0]_reg/D (late), a_q[0]_reg/D (early), rd_q_reg/RESET_B (late)}
+
+test flow-2.3 {a missing figure fails} -body {
+    timing_figures [spill nofast.rpt "worst_slack_slow_ns 0.1696\ntimed_endpoints 83\n"]
+} -returnCodes error -match glob -result {*has no worst_slack_fast_ns}
+
+test flow-2.4 {an unread line fails} -body {
+    timing_figures [spill garbled.rpt "worst_slack_slow_ns 0.1696\nworst_slack_fast_ns INF\ntimed_endpoints 83\n"]
+} -returnCodes error -match glob -result {*cannot read 'worst_slack_fast_ns INF'}
+
+test flow-2.5 {no endpoint timed fails} -body {
+    timing_figures [spill none.rpt "worst_slack_slow_ns 1.0\nworst_slack_fast_ns 1.0\ntimed_endpoints 0\n"]
+} -returnCodes error -result {no endpoint is timed}
+
+test flow-2.6 {a missing report fails} -body {
+    timing_figures [file join $build absent.rpt]
+} -returnCodes error -match glob -result {cannot read *}
+
+# ==============================================================================
+# Timing script
+# ==============================================================================
+# A routed database of two registers, one reset held by a tie cell, and a
+# clock load that drives nothing. Each constraint file makes a known check
+# the worst: -3 ns of input hold less the hold time, or -2 ns of input setup
+# less the setup time, at both corners.
+
+set tiny [file join $build tiny]
+file mkdir $tiny
+set lef [file join $::env(FLOW_HOME) platforms ihp-sg13g2 lef]
+set script [spill tiny_db.tcl [join [list \
+    "read_lef [file join $lef sg13g2_tech.lef]" \
+    "read_lef [file join $lef sg13g2_stdcell.lef]" \
+    "read_verilog [case flow_tiny.v]" \
+    "link_design tiny" \
+    "write_db [file join $tiny 6_final.odb]"] \n]]
+exec openroad -exit -no_splash $script >& [file join $build tiny_db.log]
+file copy -force [case flow_tiny.spef] [file join $tiny 6_final.spef]
+
+proc timing {sdc} {
+    set report [file join $::build [file rootname $sdc].rpt]
+    file delete $report
+    set ::env(CAHROW_RESULTS) $::tiny
+    set ::env(CAHROW_SDC)     [case $sdc]
+    set ::env(CAHROW_REPORT)  $report
+    exec openroad -exit -no_splash -threads 1 [file join $::root flow timing.tcl] \
+        >& [file join $::build [file rootname $sdc].log]
+    return $report
+}
+
+proc within {value low high} {
+    return [expr {$value > $low && $value < $high}]
+}
+
+test flow-3.1 {a hold miss is the worst slack at both corners} {
+    set figures [timing_figures [timing flow_tiny_hold.sdc]]
+    list [within [dict get $figures worst_slack_slow_ns] -3.5 -2.8] \
+        [within [dict get $figures worst_slack_fast_ns] -3.5 -2.8] \
+        [dict get $figures timed_endpoints]
+} {1 1 4}
+
+test flow-3.2 {a setup miss is the worst slack at both corners} {
+    set figures [timing_figures [timing flow_tiny_setup.sdc]]
+    list [within [dict get $figures worst_slack_slow_ns] -2.5 -2.0] \
+        [within [dict get $figures worst_slack_fast_ns] -2.5 -2.0] \
+        [dict get $figures timed_endpoints]
+} {1 1 4}
+
+test flow-3.3 {without input delays the data pin and the reset are untimed} {
+    lrange [split [string trim [slurp [timing flow_tiny_open.sdc]]] \n] 2 end
+} {{timed_endpoints 2} {untimed first/D late} {untimed first/D early} {untimed second/RESET_B late} {untimed second/RESET_B early}}
+
+test flow-3.4 {a missing SPEF fails} -setup {
+    file rename [file join $tiny 6_final.spef] [file join $tiny hidden.spef]
+} -body {
+    timing flow_tiny_hold.sdc
+} -cleanup {
+    file rename [file join $tiny hidden.spef] [file join $tiny 6_final.spef]
+} -returnCodes error -result {child process exited abnormally}
+
+# ==============================================================================
+# SPICE writer
+# ==============================================================================
+
+proc write_spice {args} {
+    set inputs [dict merge [dict create \
+        netlist [case flow_header.v] \
+        routed  [case flow_routed.cdl] \
+        spef    [case flow_routed.spef] \
+        cdl     [case flow_cells.cdl] \
+        spice   [case flow_cells.spice]] $args]
+    set output [file join $::build flow_blk.spice]
+    file delete $output
+    exec tclsh [file join $::root flow spice.tcl] {*}[dict values $inputs] $output 2>@1
+    return [slurp $output]
+}
+
+# The text with one substitution, written to the build folder
+proc altered {case name from to} {
+    set text [slurp [case $case]]
+    if {[string first $from $text] < 0} {
+        error "'$from' is not in $case"
+    }
+    return [spill $name [string map [list $from $to] $text]]
+}
+
+test flow-4.1 {pins follow the SPICE library and capacitance is in fF} {
+    expr {[write_spice] eq [slurp [case flow_routed.expect]]}
+} 1
+
+test flow-4.2 {a capacitance in fF is taken as it stands} {
+    regexp -line -inline {^xc_clknet_0_CLK .*$} \
+        [write_spice spef [altered flow_routed.spef femto.spef "*C_UNIT 1 PF" "*C_UNIT 1 FF"]]
+} {{xc_clknet_0_CLK clknet_0_CLK VSS cparasitic c=0.0021f}}
+
+test flow-4.3 {a garbled capacitance fails} -body {
+    write_spice spef [altered flow_routed.spef garbled.spef "*D_NET *3 0.00075" "*D_NET *3 0.75p"]
+} -returnCodes error -match glob -result {*cannot read '\*D_NET \*3 0.75p'*}
+
+test flow-4.4 {a routed net without capacitance fails} -body {
+    write_spice spef [altered flow_routed.spef short.spef "*D_NET *3 0.00075" ""]
+} -returnCodes error -match glob -result {*net net2 has no capacitance*}
+
+test flow-4.5 {a SPEF net that the CDL lacks fails} -body {
+    write_spice spef [altered flow_routed.spef stranger.spef "*D_NET *9 0" "*D_NET net7 0.0001\n*END\n\n*D_NET *9 0"]
+} -returnCodes error -match glob -result {*net net7 of * is not in *}
+
+test flow-4.6 {an unknown capacitance unit fails} -body {
+    write_spice spef [altered flow_routed.spef unit.spef "*C_UNIT 1 PF" "*C_UNIT 1 XF"]
+} -returnCodes error -match glob -result {*unknown capacitance unit*}
+
+test flow-4.7 {a cell outside the kit fails} -body {
+    write_spice routed [altered flow_routed.cdl nokit.cdl "VSS sg13g2_tiehi" "VSS sg13g2_tiehi_9"]
+} -returnCodes error -match glob -result {*cell sg13g2_tiehi_9 of tiecell is not in the kit*}
+
+test flow-4.8 {an instance with a pin too few fails} -body {
+    write_spice routed [altered flow_routed.cdl few.cdl "Xoutput1 net1 Q\[0\] VDD" "Xoutput1 Q\[0\] VDD"]
+} -returnCodes error -match glob -result {*instance output1 has 3 nets for the 4 pins*}
+
+test flow-4.9 {a port missing from the header fails} -body {
+    write_spice netlist [altered flow_header.v header.v "module blk(CLK, A, Q);" "module blk(CLK, A);"]
+} -returnCodes error -match glob -result {*CDL ports Q\[0\], Q\[1\] are not in the netlist's header*}
+
+test flow-4.10 {a kit whose two libraries disagree on pins fails} -body {
+    write_spice spice [altered flow_cells.spice pins.spice "sg13g2_tiehi L_HI VDD VSS" "sg13g2_tiehi L_LO VDD VSS"]
+} -returnCodes error -match glob -result {*sg13g2_tiehi has pins*}
+
+test flow-4.11 {a missing CDL fails} -body {
+    write_spice routed [file join $build absent.cdl]
+} -returnCodes error -match glob -result {*cannot read *absent.cdl*}
+
+cleanupTests
