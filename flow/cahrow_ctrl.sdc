@@ -43,13 +43,19 @@ set_load 0.040 [get_ports wr_l]
 # Inputs
 # ==============================================================================
 # Every input, RST_N too, comes from a chip register on the rising edge. The
-# release of RST_N is synchronous, so its recovery and removal are timed.
-set_input_delay -clock CLK -max 9.0 $inputs
-set_input_delay -clock CLK -min 0.1 $inputs
+# chip's tree meets this block's registers at their mean clock arrival, so
+# the delays count from there once the tree is built. The release of RST_N is
+# synchronous, so its recovery and removal are timed.
+source /opt/signoff/sdc.tcl
+set chip [at_mean_arrival CLK]
+
+set_input_delay {*}$chip -max 9.0 $inputs
+set_input_delay {*}$chip -min 0.1 $inputs
 
 # ==============================================================================
 # Outputs
 # ==============================================================================
+# The periphery takes CLK at the pin, so output delays count from the pin.
 # a_q, rd_q and wr_q are decoded and gated with CLK low, so they must settle
 # ahead of the falling edge. They must also hold until the word-line enables
 # have turned off after the rising edge, three gates of the phase block.

@@ -19,13 +19,20 @@ dict for {corner library} $corners {
 }
 read_db $results/6_final.odb
 
+# One extraction serves both corners, because the kit's rules hold one model.
+# It is read ahead of the SDC, so that the mean clock arrival that the input
+# delays count from includes the wires, and again after it, because OpenSTA
+# times the SDC's port loads wrongly until the SPEF is read once more.
+proc read_parasitics {} {
+    foreach corner [dict keys $::corners] {
+        read_spef -corner $corner $::results/6_final.spef
+    }
+}
+
+read_parasitics
 set ::clock_tree_built 1
 read_sdc $::env(CAHROW_SDC)
-
-# One extraction serves both corners, because the kit's rules hold one model.
-foreach corner [dict keys $corners] {
-    read_spef -corner $corner $results/6_final.spef
-}
+read_parasitics
 
 # ==============================================================================
 # Worst slack at each corner
