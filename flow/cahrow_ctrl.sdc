@@ -42,9 +42,10 @@ set_load 0.040 [get_ports wr_l]
 # ==============================================================================
 # Inputs
 # ==============================================================================
-# Every input, RST_N too, comes from a chip register on the rising edge. The
-# chip's tree meets this block's registers at their mean clock arrival, so
-# the delays count from there once the tree is built. The release of RST_N is
+# Every input, RST_N too, comes from a chip register on the rising edge and
+# settles 5 ns ahead of the next one, as in the testbenches. The chip's tree
+# meets this block's registers at their mean clock arrival, so the delays
+# count from there once the tree is built. The release of RST_N is
 # synchronous, so its recovery and removal are timed.
 source /opt/signoff/sdc.tcl
 set chip [at_mean_arrival CLK]

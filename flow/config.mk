@@ -32,12 +32,12 @@ export CDL_FILE             = $(STDCELL)/cdl/sg13g2_stdcell.cdl
 # ==============================================================================
 export CORE_UTILIZATION     = 30
 export PLACE_DENSITY        = 0.60
+export MAKE_TRACKS          = $(CAHROW_ROOT)/flow/tracks.tcl
 
 # Only the inputs, which arrive over the chip's wiring, are buffered. The
 # outputs drive the periphery beside the block directly, because every added
 # cell lengthens each macro bench that simulates the routed netlist.
 export BUFFER_PORTS_ARGS    = -inputs
-export MAKE_TRACKS          = $(CAHROW_ROOT)/flow/tracks.tcl
 
 # ==============================================================================
 # Clock tree and repair

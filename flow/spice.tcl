@@ -165,7 +165,7 @@ proc port_order {path module} {
         fail "$path: no module header"
     }
     if {$name ne $module} {
-        fail "$path holds module $name, the CDL $module"
+        fail "$path holds module $name and the CDL holds $module"
     }
     set ports [lmap port [split $list ,] {string trim $port}]
     if {"" in $ports} {
