@@ -35,6 +35,7 @@ views: $(GENERATED) layout
 include cells/netlist.mk
 include spice/core.mk
 include synth/synth.mk
+include flow/flow.mk
 
 benches/%.stim: benches/%.cycles benches/vectors.tcl
 	tclsh benches/vectors.tcl $<
