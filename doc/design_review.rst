@@ -48,8 +48,9 @@ part not built yet stands in signoff/pending until that part exists.
        discharging read.
      - low
      - Net current is I_read + I_leak - I_keeper.
-     - Model test with leakage at half the read current. The model is not
-       built yet (pending: model).
+     - tests/model.test: the model in Icarus with I_leak at half of I_read
+       and C_rep unequal to C_rbl, in both orders, within 2 ps. With the
+       sign flipped, three of its tests fail.
    * - O5
      - The keeper bench left out the selected cell reading 0, about 23% more
        leakage at 85 C.
@@ -87,9 +88,12 @@ part not built yet stands in signoff/pending until that part exists.
    * - L5
      - The flow's slack rows can pass with nothing timed.
      - medium
-     - SDC with input and output delays and recovery on RST_N. The flow
-       script fails on any untimed register check.
-     - Not built yet (pending: flow).
+     - SDC with input and output delays on every port and recovery and
+       removal on RST_N. The flow script prints the timed endpoints and
+       fails on any untimed setup, hold or recovery check.
+     - flow_route, flow_slack_slow and flow_slack_fast (bench flow). A run
+       with the SDC's port delays removed failed on its untimed checks
+       (doc/notes.rst, section 12).
    * - B1
      - 22 registers clocked every cycle plus the clock nets exceed the read
        energy limit.
@@ -158,8 +162,11 @@ table gives each case as it applies to the circuit now built.
      - medium
      - Simulate the routed control netlist with its wire load in every macro
        bench once the flow exists.
-     - Not built yet (pending: flow). The benches use the Yosys netlist,
-       which has no clock tree.
+     - spice/cahrow_ctrl.spice is written from the routed netlist (write_cdl
+       with the routed nets' capacitance as the kit's wire load), and every
+       macro bench includes it: the pattern rows at every corner, the read,
+       resetcycle, march and energy benches, and the setup and hold runs
+       (make setup-hold).
    * - S3
      - Stopping the clock inside a write leaves WBL and WBLB driven, and
        cells storing the opposite value leak through both access devices at
@@ -362,4 +369,69 @@ reading, D8 to D12 from the second.
      - low
      - The model testbench reads C_rep from the extracted netlist, and its
        known-answer test uses C_rep unequal to C_rbl.
-     - Not built yet (pending: model)
+     - model_agreement (bench model, which prints c_rep_ff and c_rbl_ff:
+       about 51 and 22 fF) and tests/model.test. With C_rbl in place of
+       C_rep, three of its tests fail.
+
+5 Review of the data-latch reset
+================================
+
+The data latches d_l were first cleared by RST_N directly (D11). With the
+routed control logic, a reset late in a write then changed the data on the
+write bitlines while the word line was still high. The reset input of d_l
+became RST_N OR wr_l, so the write drivers release before the data move. The
+changed plan was reviewed by reading, with only the specification and the
+plan, and the findings are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - E1
+     - A reset 1 ns before the end of a write's low phase: the balancing
+       NMOS joins WBL and WBLB while WWL is still high, so the word being
+       written is lost with either reset of d_l, and the change gains
+       nothing.
+     - medium
+     - None. The case assumes balancing whenever wr_l is low. The balancing
+       is also gated by RST_N (R2), so the released bitlines float at their
+       driven levels until WWL has fallen, and the order that the change
+       sets is what keeps the word.
+     - reset_midcycle, whose second reset (13 to 13.8 ns of a 14 ns write)
+       must leave the word written, at every corner at 0.9 V.
+   * - E2
+     - A reset pulse shorter than the path from the pin to the rd_q clear
+       clears Q, after which rden rises again and the read reopens the
+       latches.
+     - low
+     - The datasheet gives the reset pulses that were simulated (0.8 and
+       4 ns in a write's low phase) and asks for RST_N low for at least one
+       clock cycle.
+     - resetcycle (0.8 ns and 4 ns pulses); datasheet section 4.2.
+   * - E3
+     - RST_N released at a rising edge could let the CE register capture
+       while the WE register stays reset, turning a write into a read.
+     - low
+     - None needed. The registers hold the decoded rd_q and wr_q, so a split
+       release can only drop the access. Recovery and removal of RST_N are
+       measured on transistors at ss, 0.9 V, -40 C.
+     - make setup-hold (group rst), datasheet section 5.2.
+   * - E4
+     - The worst read costs 2.34 pJ against the 2 pJ limit.
+     - high
+     - None needed. The figure is that of the first schematic. The replica
+       and the resized read path give 1.77 pJ on the extracted core.
+     - read_energy
+
+The review also worked, and found to hold, a reset in the high phase after a
+write, in a read's low phase, in an idle cycle and in standby with CLK
+stopped low, a reset held over several cycles with the clock running, a
+release in a low phase or near either clock edge, a pulse shorter than a
+gate delay, the new reset input in normal operation (RST_N high, so it
+cannot glitch), the reset test with the clock running, the timing of the
+d_l reset against its gate, and standby entry.

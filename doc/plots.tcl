@@ -86,12 +86,12 @@ gnuplot "$terminal
 set output '[file join $output cahrow_access.png]'
 set xlabel 'VDD (V)'
 set ylabel 'read access (ns)'
-set yrange \[0:7\]
+set yrange \[0:8\]
 set grid
-set key top right
+set key top right horizontal
 plot 6 title 'limit' dashtype 2 linecolor 'black', \
-     '[file join $scratch access.txt]' using 1:2 with linespoints title 'Q rising', \
-     '' using 1:3 with linespoints title 'Q falling'
+     '[file join $scratch access.txt]' using 1:2 with linespoints linecolor 'red' title 'Q rising', \
+     '' using 1:3 with linespoints linecolor 'blue' title 'Q falling'
 "
 
 # ==============================================================================

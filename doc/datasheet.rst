@@ -1,0 +1,334 @@
+.. ------------------------------------------------------------------------------
+.. datasheet.rst   Cahrow 16 x 16 SRAM macro datasheet
+.. ------------------------------------------------------------------------------
+
+==========================================
+Cahrow 256-bit SRAM macro, IHP SG13G2
+==========================================
+
+1 Features
+==========
+
+Cahrow is a synchronous single-port SRAM of 16 words of 16 bits on IHP SG13G2
+with sg13_lv devices. It stores the line coefficients of an image-sensor
+readout chip and keeps its data and its read timing while the chip's supply
+sags to 0.9 V.
+
+- 9T bit cell with a read port of three series NMOS devices, so a read never
+  disturbs the latch and an unread cell leaks onto its read bitline through
+  two off devices
+- read access of @T_ACCESS@ ns at the slow corner, 0.9 V and -40 C, on the
+  extracted core, against 6 ns
+- output latches opened by a replica column, so a Q that reads the same value
+  twice does not glitch
+- supply 0.9 to 1.32 V, temperature -40 to 85 C, no trim
+- standby current of the array @LEAKAGE@ uA at ff, 1.2 V, 85 C
+- read energy @READ_PJ@ pJ for the worst single read at tt, 1.2 V
+- core of 84.6 um by 57.7 um, drawn under the PDK's logic rules
+
+The figures of this datasheet come from the runs named in section 11. Each
+table says whether a figure is taken on the schematic, on the extracted core
+or on the real-number model.
+
+2 Block diagram
+===============
+
+The control logic registers the inputs at the rising edge of CLK. The word
+line is driven in the low phase, and the output latches open when the replica
+column's sense output rises.
+
+.. code-block:: text
+
+    CLK RST_N CE WE A[3:0] D[15:0]
+      |    |   |  |    |      |
+    +-v----v---v--v----v------v--+  a_q, rd_q, wr_q, wr_l      d_l[15:0]
+    | cahrow_ctrl (kit standard  |----------------------+   +--------------+
+    | cells, routed)             |                      |   |              |
+    +-------------+--------------+                      |   |              |
+                  |                                     |   |              |
+    +-------------v--------------+       +--------------v---v-----------+  |
+    | cahrow_phase: rden, wren,  |       | cahrow_wdrv x16: WBL, WBLB   |  |
+    | pch_b, le = rden AND rso   |<-+    | driven from wr_l, balanced   |  |
+    +------+--------------+------+  |    +--------------+---------------+  |
+           | rden wren    | pch_b   | rso               |
+    +------v-----------+  |   +-----+-------------------v--------------+
+    | cahrow_decoder   |  |   | cahrow_core (drawn)                    |
+    | predecode, row   | RWL[15:0], WWL[15:0]  16 x 16 cahrow_bitcell  |
+    | select, RWL and  |----->| 16 read columns, replica column of 16  |
+    | WWL drivers      |      | cells that always store 1              |
+    +------------------+      +-------------------+--------------------+
+                                                  | so[15:0]
+                                 +----------------v-----------+
+                                 | cahrow_dout x16: latch     |---> Q[15:0]
+                                 | with reset, output driver  |
+                                 +----------------------------+
+
+3 Pins
+======
+
+The macro has one supply pair. Every input is captured at the rising edge of
+CLK except RST_N, which acts at once. The pins are listed in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Pin
+     - Direction
+     - Function
+   * - CLK
+     - input
+     - clock, inputs captured on the rising edge
+   * - RST_N
+     - input
+     - asynchronous reset, active low: clears the CE and WE registers, the
+       write-enable and data latches and Q, and blocks every word line
+   * - CE
+     - input
+     - chip enable, high for an access
+   * - WE
+     - input
+     - high for a write, low for a read
+   * - A[3:0]
+     - input
+     - word address
+   * - D[15:0]
+     - input
+     - write data
+   * - Q[15:0]
+     - output
+     - read data, held until the next read, rated into 10 fF
+   * - VDD, VSS
+     - supply
+     - 0.9 to 1.32 V
+
+4 Operation
+===========
+
+4.1 Cycles
+----------
+
+The rising edge of CLK captures A, D, CE and WE. While CLK is high the
+address is decoded and every read bitline is precharged. While CLK is low the
+selected word line is driven. In a read the selected cells discharge their
+read bitlines where they hold 1, and the output latches follow the sense
+outputs once the replica column has tripped. They close at the next rising
+edge, so Q changes only in a read cycle. In a write the write drivers hold the
+data on the write bitlines from the falling edge, and the write word line is
+raised in the same low phase. The cycle types are given in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - CE
+     - WE
+     - Cycle
+     - Word line in the low phase
+     - Write bitlines
+     - Q
+   * - 0
+     - x
+     - idle
+     - none
+     - balanced
+     - held
+   * - 1
+     - 0
+     - read
+     - RWL of A
+     - balanced
+     - word at A, valid one access time after the falling edge
+   * - 1
+     - 1
+     - write
+     - WWL of A
+     - driven with D
+     - held
+
+4.2 Reset
+---------
+
+RST_N low clears the CE and WE registers, the write-enable latch, the data
+latches and Q, and gates both word-line enables directly. The address and data
+registers have no reset, so the decode cannot move under a word line that is
+still high. A reset in the low phase of a write can leave the word being
+written unknown. Every other word keeps its data. A reset that arrives 1 ns or
+less before the end of a write's low phase leaves the word written.
+
+4.3 Standby
+-----------
+
+Standby is entered by one idle cycle (CE low) after the last access, with CLK
+then stopped low. The write drivers then release the write bitlines and
+balance each pair, and every read bitline stays precharged. A clock stopped
+high after a write leaves the write bitlines driven, and the array then leaks
+more than section 6 states.
+
+5 Timing
+========
+
+5.1 Read access
+---------------
+
+Read access is measured from the read word line at its driver (50%) to Q
+(50%) into 10 fF, for the slowest bit. A Q that falls waits for the replica
+column. A Q that rises waits for the later of its own column and the replica.
+The clock may be as short as 14 ns (7 ns a phase), so that a read at the
+6 ns limit still fits in its phase. The CLK falling edge reaches the read word
+line @T_CLK_RWL@ ns later at ss, 0.9 V, -40 C. The following table gives the
+access on the extracted core.
+
+@ACCESS_TABLE@
+
+Read access against supply at the slow corner and -40 C is plotted below.
+
+.. image:: cahrow_access.png
+   :alt: Read access against supply
+
+The two reads of the read testbench at ss, 0.9 V, -40 C are plotted below:
+word 15 (0xFFFF) read after word 0 was written with 0x0000, then word 0.
+
+.. image:: cahrow_read.png
+   :alt: Read word lines, read bitlines, replica sense output, latch enable and Q0
+
+5.2 Input setup and hold
+------------------------
+
+Setup and hold are taken between the pins at half supply, with every input
+driven by a kit buffer and the routed control logic as transistors. The
+switching time of each input group was bisected to 31 ps until the registers
+just captured the new value (setup, recovery) or just kept the old one (hold,
+removal). A negative hold means that the input may change before the clock
+edge. The figures at ss, 0.9 V, -40 C are given in the following table.
+
+@SETUP_TABLE@
+
+6 Electrical characteristics
+============================
+
+The supply, current and energy figures are given in the following table.
+
+@ELECTRICAL_TABLE@
+
+7 Margins
+=========
+
+The margins come from fixed-seed Monte Carlo runs of 30 samples with the
+PDK's mismatch models, at every corner and at -40 and 85 C. Hold margin is
+the static noise margin of the latch with both word lines low. Write margin
+is the write-bitline voltage at which the cell flips with the write word line
+high. The following table gives the worst point of each margin.
+
+@MARGIN_TABLE@
+
+The hold butterfly of one cell at tt, 0.9 V, 27 C, without mismatch, is
+plotted below.
+
+.. image:: cahrow_butterfly.png
+   :alt: Hold butterfly curves
+
+8 Corners
+=========
+
+Every row is judged at the five corners of the following table, each at the
+supply and temperature that its row states.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDD
+     - Temperature
+     - Passives
+   * - tt
+     - tt
+     - 1.2 V
+     - 27 C
+     - typical
+   * - ss
+     - ss
+     - 0.9 V
+     - -40 C
+     - wcs
+   * - ff
+     - ff
+     - 1.32 V
+     - 85 C
+     - bcs
+   * - sf
+     - sf
+     - 0.9 V
+     - -40 C
+     - typical
+   * - fs
+     - fs
+     - 0.9 V
+     - 85 C
+     - typical
+
+9 Layout
+========
+
+The core (16 rows of 16 bit cells and the replica cell, the 17 read columns
+and the replica load) is drawn by layout/cahrow_core.py. Its size is given in
+the following table. The periphery and the control logic are not drawn into
+the macro yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Width
+     - Height
+     - Area
+   * - bit cell
+     - 4.24 um
+     - 3.02 um
+     - 12.8 um2
+   * - core
+     - 84.6 um
+     - 57.7 um
+     - @CORE_AREA@ um2
+   * - control logic, placed and routed
+     - @CTRL_WIDTH@ um
+     - @CTRL_HEIGHT@ um
+     - @CTRL_AREA@ um2
+
+.. image:: cahrow_core_layout.png
+   :alt: Core layout
+
+10 Views
+========
+
+The views of the macro are listed in the following table. Generated views are
+built by ``make`` from the committed sources.
+
+.. list-table::
+   :header-rows: 1
+
+   * - View
+     - File
+   * - macro netlist (SPICE)
+     - spice/cahrow.spice and the blocks it includes
+   * - core netlist, the LVS reference
+     - spice/cahrow_core.spice, typed by spice/cahrow_core.tcl
+   * - core layout (GDS)
+     - build/layout/cahrow_core.gds, from ``make layout``
+   * - control logic (SystemVerilog)
+     - rtl/cahrow_ctrl.sv
+   * - routed control logic (SPICE of kit cells with wire load)
+     - spice/cahrow_ctrl.spice, from flow/
+   * - real-number model (SystemVerilog)
+     - rtl/cahrow_model.sv
+   * - leaf cells (xschem)
+     - cells/
+
+No Liberty or LEF view is delivered. The model is the timing view.
+
+11 Runs
+=======
+
+@RUNS@
