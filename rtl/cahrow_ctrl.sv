@@ -19,6 +19,7 @@ module cahrow_ctrl (
     logic        write;
     logic        data_clock;
     logic        data_open;
+    logic        data_kept;
     logic [15:0] d_q;
 
     assign write = CE & WE;
@@ -58,11 +59,14 @@ module cahrow_ctrl (
     // Data latches
     // The enable is glitch-free because CLK closes it at the rising edge before
     // wr_q can change, and wr_q is stable at the falling edge. The reset leaves
-    // no latch unknown before the first write.
+    // no latch unknown before the first write. It clears the data only once
+    // wr_l has fallen, so that a reset late in a write releases the write
+    // drivers before their data move under the still-high word line.
     assign data_open = !CLK && wr_q;
+    assign data_kept = RST_N || wr_l;
 
     always_latch
-        if (!RST_N)
+        if (!data_kept)
             d_l <= '0;
         else if (data_open)
             d_l <= d_q;

@@ -8,50 +8,52 @@
 .subckt cahrow_ctrl CLK RST_N CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9
 + D10 D11 D12 D13 D14 D15 A_Q0 A_Q1 A_Q2 A_Q3 RD_Q WR_Q WR_L D_L0 D_L1 D_L2 D_L3
 + D_L4 D_L5 D_L6 D_L7 D_L8 D_L9 D_L10 D_L11 D_L12 D_L13 D_L14 D_L15 VDD VSS
-x_2_ _0_ net42 net24 VDD VSS sg13g2_nor2b_1
-x_3_ write net24 net42 VDD VSS sg13g2_and2_1
-x_4_ data_open clknet_1_1__leaf_CLK WR_Q VDD VSS sg13g2_nor2b_1
+x_2_ data_open clknet_1_1__leaf_CLK WR_Q VDD VSS sg13g2_nor2b_1
+x_3_ _0_ net42 net24 VDD VSS sg13g2_nor2b_1
+x_4_ write net24 net42 VDD VSS sg13g2_and2_1
+x_5_ data_kept net41 WR_L VDD VSS sg13g2_or2_1
 xinput21 net20 A0 VDD VSS sg13g2_buf_1
 xa_q0_reg A_Q0 clknet_1_1__leaf_CLK_regs net20 net VDD VSS sg13g2_dfrbpq_1
-xa_q1_reg A_Q1 clknet_1_0__leaf_CLK_regs net21 net1 VDD VSS sg13g2_dfrbpq_1
+xa_q1_reg A_Q1 clknet_1_1__leaf_CLK_regs net21 net1 VDD VSS sg13g2_dfrbpq_1
 xa_q2_reg A_Q2 clknet_1_1__leaf_CLK_regs net22 net2 VDD VSS sg13g2_dfrbpq_1
 xa_q3_reg A_Q3 clknet_1_0__leaf_CLK_regs net23 net3 VDD VSS sg13g2_dfrbpq_1
-xd_l0_latch D_L0 d_q0 clknet_2_1__leaf_data_open net41 VDD VSS sg13g2_dlhrq_1
-xd_l10_latch D_L10 d_q10 clknet_2_0__leaf_data_open net48 VDD VSS sg13g2_dlhrq_1
-xd_l11_latch D_L11 d_q11 clknet_2_1__leaf_data_open net41 VDD VSS sg13g2_dlhrq_1
-xd_l12_latch D_L12 d_q12 clknet_2_0__leaf_data_open net41 VDD VSS sg13g2_dlhrq_1
-xd_l13_latch D_L13 d_q13 clknet_2_3__leaf_data_open net49 VDD VSS sg13g2_dlhrq_1
-xd_l14_latch D_L14 d_q14 clknet_2_2__leaf_data_open net48 VDD VSS sg13g2_dlhrq_1
-xd_l15_latch D_L15 d_q15 clknet_2_3__leaf_data_open net48 VDD VSS sg13g2_dlhrq_1
-xd_l1_latch D_L1 d_q1 clknet_2_2__leaf_data_open net48 VDD VSS sg13g2_dlhrq_1
-xd_l2_latch D_L2 d_q2 clknet_2_1__leaf_data_open net41 VDD VSS sg13g2_dlhrq_1
-xd_l3_latch D_L3 d_q3 clknet_2_2__leaf_data_open net48 VDD VSS sg13g2_dlhrq_1
-xd_l4_latch D_L4 d_q4 clknet_2_0__leaf_data_open net48 VDD VSS sg13g2_dlhrq_1
-xd_l5_latch D_L5 d_q5 clknet_2_0__leaf_data_open net48 VDD VSS sg13g2_dlhrq_1
-xd_l6_latch D_L6 d_q6 clknet_2_2__leaf_data_open net48 VDD VSS sg13g2_dlhrq_1
-xd_l7_latch D_L7 d_q7 clknet_2_3__leaf_data_open net49 VDD VSS sg13g2_dlhrq_1
-xd_l8_latch D_L8 d_q8 clknet_2_1__leaf_data_open net41 VDD VSS sg13g2_dlhrq_1
-xd_l9_latch D_L9 d_q9 clknet_2_3__leaf_data_open net49 VDD VSS sg13g2_dlhrq_1
+xd_l0_latch D_L0 d_q0 clknet_2_2__leaf_data_open net47 VDD VSS sg13g2_dlhrq_1
+xd_l10_latch D_L10 d_q10 clknet_2_2__leaf_data_open net47 VDD VSS sg13g2_dlhrq_1
+xd_l11_latch D_L11 d_q11 clknet_2_0__leaf_data_open net48 VDD VSS sg13g2_dlhrq_1
+xd_l12_latch D_L12 d_q12 clknet_2_0__leaf_data_open net48 VDD VSS sg13g2_dlhrq_1
+xd_l13_latch D_L13 d_q13 clknet_2_3__leaf_data_open net47 VDD VSS sg13g2_dlhrq_1
+xd_l14_latch D_L14 d_q14 clknet_2_3__leaf_data_open net47 VDD VSS sg13g2_dlhrq_1
+xd_l15_latch D_L15 d_q15 clknet_2_2__leaf_data_open net47 VDD VSS sg13g2_dlhrq_1
+xd_l1_latch D_L1 d_q1 clknet_2_1__leaf_data_open net48 VDD VSS sg13g2_dlhrq_1
+xd_l2_latch D_L2 d_q2 clknet_2_0__leaf_data_open net48 VDD VSS sg13g2_dlhrq_1
+xd_l3_latch D_L3 d_q3 clknet_2_2__leaf_data_open net47 VDD VSS sg13g2_dlhrq_1
+xd_l4_latch D_L4 d_q4 clknet_2_3__leaf_data_open net47 VDD VSS sg13g2_dlhrq_1
+xd_l5_latch D_L5 d_q5 clknet_2_1__leaf_data_open net48 VDD VSS sg13g2_dlhrq_1
+xd_l6_latch D_L6 d_q6 clknet_2_0__leaf_data_open net48 VDD VSS sg13g2_dlhrq_1
+xd_l7_latch D_L7 d_q7 clknet_2_3__leaf_data_open net47 VDD VSS sg13g2_dlhrq_1
+xd_l8_latch D_L8 d_q8 clknet_2_1__leaf_data_open data_kept VDD VSS
++ sg13g2_dlhrq_1
+xd_l9_latch D_L9 d_q9 clknet_2_1__leaf_data_open net48 VDD VSS sg13g2_dlhrq_1
 xd_q0_reg d_q0 clknet_2_1__leaf_data_clock net25 net4 VDD VSS sg13g2_dfrbpq_1
-xd_q10_reg d_q10 clknet_2_0__leaf_data_clock net26 net5 VDD VSS sg13g2_dfrbpq_1
+xd_q10_reg d_q10 clknet_2_3__leaf_data_clock net26 net5 VDD VSS sg13g2_dfrbpq_1
 xd_q11_reg d_q11 clknet_2_1__leaf_data_clock net27 net6 VDD VSS sg13g2_dfrbpq_1
 xd_q12_reg d_q12 clknet_2_1__leaf_data_clock net28 net7 VDD VSS sg13g2_dfrbpq_1
-xd_q13_reg d_q13 clknet_2_3__leaf_data_clock net29 net8 VDD VSS sg13g2_dfrbpq_1
-xd_q14_reg d_q14 clknet_2_2__leaf_data_clock net30 net9 VDD VSS sg13g2_dfrbpq_1
-xd_q15_reg d_q15 clknet_2_2__leaf_data_clock net31 net10 VDD VSS sg13g2_dfrbpq_1
-xd_q1_reg d_q1 clknet_2_2__leaf_data_clock net32 net11 VDD VSS sg13g2_dfrbpq_1
-xd_q2_reg d_q2 clknet_2_0__leaf_data_clock net33 net12 VDD VSS sg13g2_dfrbpq_1
-xd_q3_reg d_q3 clknet_2_2__leaf_data_clock net34 net13 VDD VSS sg13g2_dfrbpq_1
-xd_q4_reg d_q4 clknet_2_0__leaf_data_clock net35 net14 VDD VSS sg13g2_dfrbpq_1
+xd_q13_reg d_q13 clknet_2_2__leaf_data_clock net29 net8 VDD VSS sg13g2_dfrbpq_1
+xd_q14_reg d_q14 clknet_2_3__leaf_data_clock net30 net9 VDD VSS sg13g2_dfrbpq_1
+xd_q15_reg d_q15 clknet_2_3__leaf_data_clock net31 net10 VDD VSS sg13g2_dfrbpq_1
+xd_q1_reg d_q1 clknet_2_0__leaf_data_clock net32 net11 VDD VSS sg13g2_dfrbpq_1
+xd_q2_reg d_q2 clknet_2_1__leaf_data_clock net33 net12 VDD VSS sg13g2_dfrbpq_1
+xd_q3_reg d_q3 clknet_2_3__leaf_data_clock net34 net13 VDD VSS sg13g2_dfrbpq_1
+xd_q4_reg d_q4 clknet_2_2__leaf_data_clock net35 net14 VDD VSS sg13g2_dfrbpq_1
 xd_q5_reg d_q5 clknet_2_0__leaf_data_clock net36 net15 VDD VSS sg13g2_dfrbpq_1
-xd_q6_reg d_q6 clknet_2_3__leaf_data_clock net37 net16 VDD VSS sg13g2_dfrbpq_1
-xd_q7_reg d_q7 clknet_2_3__leaf_data_clock net38 net17 VDD VSS sg13g2_dfrbpq_1
-xd_q8_reg d_q8 clknet_2_1__leaf_data_clock net39 net18 VDD VSS sg13g2_dfrbpq_1
-xd_q9_reg d_q9 clknet_2_3__leaf_data_clock net40 net19 VDD VSS sg13g2_dfrbpq_1
+xd_q6_reg d_q6 clknet_2_0__leaf_data_clock net37 net16 VDD VSS sg13g2_dfrbpq_1
+xd_q7_reg d_q7 clknet_2_2__leaf_data_clock net38 net17 VDD VSS sg13g2_dfrbpq_1
+xd_q8_reg d_q8 clknet_2_2__leaf_data_clock net39 net18 VDD VSS sg13g2_dfrbpq_1
+xd_q9_reg d_q9 clknet_2_0__leaf_data_clock net40 net19 VDD VSS sg13g2_dfrbpq_1
 xdata_gate data_clock clknet_1_0__leaf_CLK write VDD VSS sg13g2_lgcp_1
-xrd_q_reg RD_Q clknet_1_0__leaf_CLK_regs _0_ net49 VDD VSS sg13g2_dfrbpq_1
-xwr_l_latch WR_L WR_Q clknet_1_1__leaf_CLK_regs net49 VDD VSS sg13g2_dllrq_1
-xwr_q_reg WR_Q clknet_1_0__leaf_CLK_regs write net49 VDD VSS sg13g2_dfrbpq_1
+xrd_q_reg RD_Q clknet_1_0__leaf_CLK_regs _0_ net41 VDD VSS sg13g2_dfrbpq_1
+xwr_l_latch WR_L WR_Q clknet_1_0__leaf_CLK_regs net41 VDD VSS sg13g2_dllrq_1
+xwr_q_reg WR_Q clknet_1_0__leaf_CLK_regs write net41 VDD VSS sg13g2_dfrbpq_1
 xa_q0_reg_1 net VDD VSS sg13g2_tiehi
 xa_q1_reg_2 net1 VDD VSS sg13g2_tiehi
 xa_q2_reg_3 net2 VDD VSS sg13g2_tiehi
@@ -94,11 +96,11 @@ xinput40 net39 D8 VDD VSS sg13g2_buf_1
 xinput41 net40 D9 VDD VSS sg13g2_buf_1
 xinput42 net41 RST_N VDD VSS sg13g2_buf_1
 xinput43 net42 WE VDD VSS sg13g2_buf_1
-xplace50 net49 net41 VDD VSS sg13g2_buf_1
-xplace49 net48 net41 VDD VSS sg13g2_buf_1
-xclkbuf_1_0__f_CLK clknet_1_0__leaf_CLK clknet_0_CLK VDD VSS sg13g2_buf_4
-xclkbuf_0_CLK clknet_0_CLK CLK VDD VSS sg13g2_buf_4
+xplace48 net47 data_kept VDD VSS sg13g2_buf_1
+xplace49 net48 data_kept VDD VSS sg13g2_buf_1
 xclkbuf_regs_0_CLK CLK_regs delaynet_2_CLK VDD VSS sg13g2_buf_4
+xclkbuf_0_CLK clknet_0_CLK CLK VDD VSS sg13g2_buf_4
+xclkbuf_1_0__f_CLK clknet_1_0__leaf_CLK clknet_0_CLK VDD VSS sg13g2_buf_4
 xclkbuf_1_1__f_CLK clknet_1_1__leaf_CLK delaynet_0_CLK VDD VSS sg13g2_buf_4
 xclkload0 _unconnected_0 clknet_1_1__leaf_CLK VDD VSS sg13g2_buf_1
 xclkbuf_0_CLK_regs clknet_0_CLK_regs CLK_regs VDD VSS sg13g2_buf_4
@@ -106,7 +108,7 @@ xclkbuf_1_0__f_CLK_regs clknet_1_0__leaf_CLK_regs clknet_0_CLK_regs VDD VSS
 + sg13g2_buf_4
 xclkbuf_1_1__f_CLK_regs clknet_1_1__leaf_CLK_regs clknet_0_CLK_regs VDD VSS
 + sg13g2_buf_4
-xclkload1 _unconnected_1 clknet_1_1__leaf_CLK_regs VDD VSS sg13g2_inv_1
+xclkload1 _unconnected_1 clknet_1_1__leaf_CLK_regs VDD VSS sg13g2_buf_2
 xclkbuf_0_data_clock clknet_0_data_clock data_clock VDD VSS sg13g2_buf_4
 xclkbuf_2_0__f_data_clock clknet_2_0__leaf_data_clock clknet_0_data_clock VDD
 + VSS sg13g2_buf_4
@@ -129,136 +131,137 @@ xdelaybuf_0_CLK delaynet_0_CLK clknet_0_CLK VDD VSS sg13g2_buf_4
 xdelaybuf_1_CLK delaynet_1_CLK CLK VDD VSS sg13g2_buf_4
 xdelaybuf_2_CLK delaynet_2_CLK delaynet_1_CLK VDD VSS sg13g2_buf_4
 
-xc__0_ _0_ VSS cparasitic c=1.1307f
-xc_A0 A0 VSS cparasitic c=6.2084f
-xc_A1 A1 VSS cparasitic c=3.5827f
-xc_A2 A2 VSS cparasitic c=5.0211f
-xc_A3 A3 VSS cparasitic c=4.2098f
-xc_A_Q0 A_Q0 VSS cparasitic c=3.6371f
-xc_A_Q1 A_Q1 VSS cparasitic c=2.4985f
-xc_A_Q2 A_Q2 VSS cparasitic c=1.5966f
-xc_A_Q3 A_Q3 VSS cparasitic c=3.3018f
-xc_CE CE VSS cparasitic c=4.6026f
-xc_CLK CLK VSS cparasitic c=6.2893f
-xc_CLK_regs CLK_regs VSS cparasitic c=0.5212f
-xc_clknet_0_CLK clknet_0_CLK VSS cparasitic c=2.9696f
-xc_clknet_0_CLK_regs clknet_0_CLK_regs VSS cparasitic c=4.8541f
-xc_clknet_0_data_clock clknet_0_data_clock VSS cparasitic c=9.3613f
-xc_clknet_0_data_open clknet_0_data_open VSS cparasitic c=10.8924f
-xc_clknet_1_0__leaf_CLK clknet_1_0__leaf_CLK VSS cparasitic c=1.3258f
-xc_clknet_1_0__leaf_CLK_regs clknet_1_0__leaf_CLK_regs VSS cparasitic c=3.4569f
-xc_clknet_1_1__leaf_CLK clknet_1_1__leaf_CLK VSS cparasitic c=2.6387f
-xc_clknet_1_1__leaf_CLK_regs clknet_1_1__leaf_CLK_regs VSS cparasitic c=1.5886f
-xc_clknet_2_0__leaf_data_clock clknet_2_0__leaf_data_clock VSS cparasitic c=2.9120f
-xc_clknet_2_0__leaf_data_open clknet_2_0__leaf_data_open VSS cparasitic c=3.0126f
-xc_clknet_2_1__leaf_data_clock clknet_2_1__leaf_data_clock VSS cparasitic c=3.9257f
-xc_clknet_2_1__leaf_data_open clknet_2_1__leaf_data_open VSS cparasitic c=4.4640f
-xc_clknet_2_2__leaf_data_clock clknet_2_2__leaf_data_clock VSS cparasitic c=1.9563f
-xc_clknet_2_2__leaf_data_open clknet_2_2__leaf_data_open VSS cparasitic c=3.4231f
-xc_clknet_2_3__leaf_data_clock clknet_2_3__leaf_data_clock VSS cparasitic c=3.9601f
-xc_clknet_2_3__leaf_data_open clknet_2_3__leaf_data_open VSS cparasitic c=5.1626f
-xc_D0 D0 VSS cparasitic c=3.4535f
-xc_D1 D1 VSS cparasitic c=3.5500f
-xc_D2 D2 VSS cparasitic c=2.8234f
-xc_D3 D3 VSS cparasitic c=2.5931f
-xc_D4 D4 VSS cparasitic c=2.3048f
-xc_D5 D5 VSS cparasitic c=2.2711f
-xc_D6 D6 VSS cparasitic c=2.3164f
-xc_D7 D7 VSS cparasitic c=4.6955f
-xc_D8 D8 VSS cparasitic c=4.6292f
-xc_D9 D9 VSS cparasitic c=4.1785f
-xc_D10 D10 VSS cparasitic c=2.3217f
-xc_D11 D11 VSS cparasitic c=2.0977f
-xc_D12 D12 VSS cparasitic c=2.0284f
-xc_D13 D13 VSS cparasitic c=4.0589f
-xc_D14 D14 VSS cparasitic c=3.3595f
-xc_D15 D15 VSS cparasitic c=1.8256f
-xc_D_L0 D_L0 VSS cparasitic c=1.7069f
-xc_D_L1 D_L1 VSS cparasitic c=6.6365f
-xc_D_L2 D_L2 VSS cparasitic c=5.6202f
-xc_D_L3 D_L3 VSS cparasitic c=4.4107f
-xc_D_L4 D_L4 VSS cparasitic c=4.8050f
-xc_D_L5 D_L5 VSS cparasitic c=5.2993f
-xc_D_L6 D_L6 VSS cparasitic c=5.1820f
-xc_D_L7 D_L7 VSS cparasitic c=2.3168f
-xc_D_L8 D_L8 VSS cparasitic c=2.3563f
-xc_D_L9 D_L9 VSS cparasitic c=3.1326f
-xc_D_L10 D_L10 VSS cparasitic c=8.3085f
-xc_D_L11 D_L11 VSS cparasitic c=2.0502f
-xc_D_L12 D_L12 VSS cparasitic c=2.1523f
-xc_D_L13 D_L13 VSS cparasitic c=3.0364f
-xc_D_L14 D_L14 VSS cparasitic c=5.3412f
-xc_D_L15 D_L15 VSS cparasitic c=4.6573f
-xc_d_q0 d_q0 VSS cparasitic c=0.4086f
-xc_d_q1 d_q1 VSS cparasitic c=0.3531f
-xc_d_q2 d_q2 VSS cparasitic c=0.5250f
-xc_d_q3 d_q3 VSS cparasitic c=0.1609f
-xc_d_q4 d_q4 VSS cparasitic c=0.1374f
-xc_d_q5 d_q5 VSS cparasitic c=0.1379f
-xc_d_q6 d_q6 VSS cparasitic c=0.1674f
-xc_d_q7 d_q7 VSS cparasitic c=0.6205f
-xc_d_q8 d_q8 VSS cparasitic c=0.3591f
-xc_d_q9 d_q9 VSS cparasitic c=0.6137f
-xc_d_q10 d_q10 VSS cparasitic c=0.1483f
-xc_d_q11 d_q11 VSS cparasitic c=0.6027f
-xc_d_q12 d_q12 VSS cparasitic c=0.4381f
-xc_d_q13 d_q13 VSS cparasitic c=0.9112f
-xc_d_q14 d_q14 VSS cparasitic c=0.1376f
-xc_d_q15 d_q15 VSS cparasitic c=0.1524f
-xc_data_clock data_clock VSS cparasitic c=0.6672f
-xc_data_open data_open VSS cparasitic c=0.4931f
-xc_delaynet_0_CLK delaynet_0_CLK VSS cparasitic c=0.5698f
-xc_delaynet_1_CLK delaynet_1_CLK VSS cparasitic c=0.4414f
-xc_delaynet_2_CLK delaynet_2_CLK VSS cparasitic c=0.6177f
-xc_net net VSS cparasitic c=0.8867f
-xc_net1 net1 VSS cparasitic c=1.0283f
-xc_net2 net2 VSS cparasitic c=0.3686f
-xc_net3 net3 VSS cparasitic c=0.9349f
-xc_net4 net4 VSS cparasitic c=1.4653f
-xc_net5 net5 VSS cparasitic c=0.5798f
-xc_net6 net6 VSS cparasitic c=0.4685f
-xc_net7 net7 VSS cparasitic c=0.3205f
-xc_net8 net8 VSS cparasitic c=0.6491f
-xc_net9 net9 VSS cparasitic c=0.3579f
-xc_net10 net10 VSS cparasitic c=0.3501f
-xc_net11 net11 VSS cparasitic c=0.4466f
-xc_net12 net12 VSS cparasitic c=0.6198f
-xc_net13 net13 VSS cparasitic c=0.3679f
-xc_net14 net14 VSS cparasitic c=0.6719f
-xc_net15 net15 VSS cparasitic c=0.4645f
-xc_net16 net16 VSS cparasitic c=0.3614f
-xc_net17 net17 VSS cparasitic c=0.9082f
-xc_net18 net18 VSS cparasitic c=0.8961f
-xc_net19 net19 VSS cparasitic c=0.3493f
-xc_net20 net20 VSS cparasitic c=0.4762f
-xc_net21 net21 VSS cparasitic c=1.7682f
-xc_net22 net22 VSS cparasitic c=0.4164f
-xc_net23 net23 VSS cparasitic c=1.0796f
-xc_net24 net24 VSS cparasitic c=0.6323f
-xc_net25 net25 VSS cparasitic c=0.8743f
-xc_net26 net26 VSS cparasitic c=0.3729f
-xc_net27 net27 VSS cparasitic c=0.7835f
-xc_net28 net28 VSS cparasitic c=0.3602f
-xc_net29 net29 VSS cparasitic c=1.2187f
-xc_net30 net30 VSS cparasitic c=0.3949f
-xc_net31 net31 VSS cparasitic c=0.3304f
-xc_net32 net32 VSS cparasitic c=0.5281f
-xc_net33 net33 VSS cparasitic c=1.4496f
-xc_net34 net34 VSS cparasitic c=0.6171f
-xc_net35 net35 VSS cparasitic c=0.7266f
-xc_net36 net36 VSS cparasitic c=0.2853f
-xc_net37 net37 VSS cparasitic c=0.6286f
-xc_net38 net38 VSS cparasitic c=0.9585f
-xc_net39 net39 VSS cparasitic c=0.5766f
-xc_net40 net40 VSS cparasitic c=0.7858f
-xc_net41 net41 VSS cparasitic c=9.7036f
-xc_net42 net42 VSS cparasitic c=0.7673f
-xc_net48 net48 VSS cparasitic c=5.8234f
-xc_net49 net49 VSS cparasitic c=6.8646f
-xc_RD_Q RD_Q VSS cparasitic c=4.7615f
-xc_RST_N RST_N VSS cparasitic c=2.2862f
-xc_WE WE VSS cparasitic c=4.8900f
-xc_WR_L WR_L VSS cparasitic c=2.2382f
-xc_WR_Q WR_Q VSS cparasitic c=8.4173f
-xc_write write VSS cparasitic c=3.1920f
+xc__0_ _0_ VSS cparasitic c=0.7445f
+xc_A0 A0 VSS cparasitic c=4.1323f
+xc_A1 A1 VSS cparasitic c=6.4823f
+xc_A2 A2 VSS cparasitic c=6.4256f
+xc_A3 A3 VSS cparasitic c=3.8705f
+xc_A_Q0 A_Q0 VSS cparasitic c=2.2419f
+xc_A_Q1 A_Q1 VSS cparasitic c=2.0273f
+xc_A_Q2 A_Q2 VSS cparasitic c=2.0322f
+xc_A_Q3 A_Q3 VSS cparasitic c=3.6414f
+xc_CE CE VSS cparasitic c=2.9612f
+xc_CLK CLK VSS cparasitic c=8.3622f
+xc_CLK_regs CLK_regs VSS cparasitic c=1.1937f
+xc_clknet_0_CLK clknet_0_CLK VSS cparasitic c=2.8056f
+xc_clknet_0_CLK_regs clknet_0_CLK_regs VSS cparasitic c=4.4370f
+xc_clknet_0_data_clock clknet_0_data_clock VSS cparasitic c=10.9271f
+xc_clknet_0_data_open clknet_0_data_open VSS cparasitic c=11.1077f
+xc_clknet_1_0__leaf_CLK clknet_1_0__leaf_CLK VSS cparasitic c=1.5015f
+xc_clknet_1_0__leaf_CLK_regs clknet_1_0__leaf_CLK_regs VSS cparasitic c=3.8193f
+xc_clknet_1_1__leaf_CLK clknet_1_1__leaf_CLK VSS cparasitic c=2.8656f
+xc_clknet_1_1__leaf_CLK_regs clknet_1_1__leaf_CLK_regs VSS cparasitic c=2.2998f
+xc_clknet_2_0__leaf_data_clock clknet_2_0__leaf_data_clock VSS cparasitic c=2.4686f
+xc_clknet_2_0__leaf_data_open clknet_2_0__leaf_data_open VSS cparasitic c=3.5508f
+xc_clknet_2_1__leaf_data_clock clknet_2_1__leaf_data_clock VSS cparasitic c=3.5832f
+xc_clknet_2_1__leaf_data_open clknet_2_1__leaf_data_open VSS cparasitic c=8.8368f
+xc_clknet_2_2__leaf_data_clock clknet_2_2__leaf_data_clock VSS cparasitic c=4.4811f
+xc_clknet_2_2__leaf_data_open clknet_2_2__leaf_data_open VSS cparasitic c=3.2854f
+xc_clknet_2_3__leaf_data_clock clknet_2_3__leaf_data_clock VSS cparasitic c=4.4469f
+xc_clknet_2_3__leaf_data_open clknet_2_3__leaf_data_open VSS cparasitic c=3.6773f
+xc_D0 D0 VSS cparasitic c=3.6906f
+xc_D1 D1 VSS cparasitic c=3.9361f
+xc_D2 D2 VSS cparasitic c=1.9745f
+xc_D3 D3 VSS cparasitic c=2.9499f
+xc_D4 D4 VSS cparasitic c=2.0042f
+xc_D5 D5 VSS cparasitic c=2.2099f
+xc_D6 D6 VSS cparasitic c=2.1519f
+xc_D7 D7 VSS cparasitic c=1.9289f
+xc_D8 D8 VSS cparasitic c=4.0973f
+xc_D9 D9 VSS cparasitic c=6.3774f
+xc_D10 D10 VSS cparasitic c=4.0979f
+xc_D11 D11 VSS cparasitic c=2.2508f
+xc_D12 D12 VSS cparasitic c=2.2103f
+xc_D13 D13 VSS cparasitic c=3.8209f
+xc_D14 D14 VSS cparasitic c=2.3986f
+xc_D15 D15 VSS cparasitic c=4.0317f
+xc_D_L0 D_L0 VSS cparasitic c=3.5849f
+xc_D_L1 D_L1 VSS cparasitic c=3.7376f
+xc_D_L2 D_L2 VSS cparasitic c=4.3657f
+xc_D_L3 D_L3 VSS cparasitic c=4.1096f
+xc_D_L4 D_L4 VSS cparasitic c=2.2454f
+xc_D_L5 D_L5 VSS cparasitic c=8.4231f
+xc_D_L6 D_L6 VSS cparasitic c=6.6549f
+xc_D_L7 D_L7 VSS cparasitic c=2.3418f
+xc_D_L8 D_L8 VSS cparasitic c=2.8745f
+xc_D_L9 D_L9 VSS cparasitic c=4.1887f
+xc_D_L10 D_L10 VSS cparasitic c=2.5700f
+xc_D_L11 D_L11 VSS cparasitic c=4.7752f
+xc_D_L12 D_L12 VSS cparasitic c=8.3126f
+xc_D_L13 D_L13 VSS cparasitic c=3.7501f
+xc_D_L14 D_L14 VSS cparasitic c=1.5882f
+xc_D_L15 D_L15 VSS cparasitic c=3.4883f
+xc_d_q0 d_q0 VSS cparasitic c=0.5567f
+xc_d_q1 d_q1 VSS cparasitic c=0.4391f
+xc_d_q2 d_q2 VSS cparasitic c=0.4112f
+xc_d_q3 d_q3 VSS cparasitic c=0.1704f
+xc_d_q4 d_q4 VSS cparasitic c=0.1634f
+xc_d_q5 d_q5 VSS cparasitic c=1.1163f
+xc_d_q6 d_q6 VSS cparasitic c=1.3594f
+xc_d_q7 d_q7 VSS cparasitic c=0.2994f
+xc_d_q8 d_q8 VSS cparasitic c=0.3919f
+xc_d_q9 d_q9 VSS cparasitic c=0.3495f
+xc_d_q10 d_q10 VSS cparasitic c=0.8238f
+xc_d_q11 d_q11 VSS cparasitic c=0.5122f
+xc_d_q12 d_q12 VSS cparasitic c=0.3710f
+xc_d_q13 d_q13 VSS cparasitic c=0.7371f
+xc_d_q14 d_q14 VSS cparasitic c=1.0874f
+xc_d_q15 d_q15 VSS cparasitic c=0.3729f
+xc_data_clock data_clock VSS cparasitic c=0.8536f
+xc_data_kept data_kept VSS cparasitic c=5.8034f
+xc_data_open data_open VSS cparasitic c=0.4276f
+xc_delaynet_0_CLK delaynet_0_CLK VSS cparasitic c=1.3402f
+xc_delaynet_1_CLK delaynet_1_CLK VSS cparasitic c=0.9369f
+xc_delaynet_2_CLK delaynet_2_CLK VSS cparasitic c=1.8678f
+xc_net net VSS cparasitic c=1.0996f
+xc_net1 net1 VSS cparasitic c=0.7088f
+xc_net2 net2 VSS cparasitic c=0.4329f
+xc_net3 net3 VSS cparasitic c=0.4602f
+xc_net4 net4 VSS cparasitic c=0.3269f
+xc_net5 net5 VSS cparasitic c=0.6474f
+xc_net6 net6 VSS cparasitic c=0.6481f
+xc_net7 net7 VSS cparasitic c=0.3890f
+xc_net8 net8 VSS cparasitic c=0.3505f
+xc_net9 net9 VSS cparasitic c=0.5063f
+xc_net10 net10 VSS cparasitic c=0.3798f
+xc_net11 net11 VSS cparasitic c=0.6082f
+xc_net12 net12 VSS cparasitic c=0.3571f
+xc_net13 net13 VSS cparasitic c=0.3571f
+xc_net14 net14 VSS cparasitic c=0.9513f
+xc_net15 net15 VSS cparasitic c=0.3457f
+xc_net16 net16 VSS cparasitic c=0.6459f
+xc_net17 net17 VSS cparasitic c=0.3641f
+xc_net18 net18 VSS cparasitic c=0.3884f
+xc_net19 net19 VSS cparasitic c=0.8316f
+xc_net20 net20 VSS cparasitic c=0.1459f
+xc_net21 net21 VSS cparasitic c=0.9935f
+xc_net22 net22 VSS cparasitic c=0.6255f
+xc_net23 net23 VSS cparasitic c=0.9188f
+xc_net24 net24 VSS cparasitic c=1.0729f
+xc_net25 net25 VSS cparasitic c=0.1478f
+xc_net26 net26 VSS cparasitic c=0.4972f
+xc_net27 net27 VSS cparasitic c=0.5279f
+xc_net28 net28 VSS cparasitic c=0.1452f
+xc_net29 net29 VSS cparasitic c=0.3354f
+xc_net30 net30 VSS cparasitic c=0.4173f
+xc_net31 net31 VSS cparasitic c=0.6222f
+xc_net32 net32 VSS cparasitic c=1.0196f
+xc_net33 net33 VSS cparasitic c=0.6658f
+xc_net34 net34 VSS cparasitic c=0.6678f
+xc_net35 net35 VSS cparasitic c=0.2308f
+xc_net36 net36 VSS cparasitic c=0.3317f
+xc_net37 net37 VSS cparasitic c=0.3428f
+xc_net38 net38 VSS cparasitic c=1.4990f
+xc_net39 net39 VSS cparasitic c=1.1505f
+xc_net40 net40 VSS cparasitic c=0.6898f
+xc_net41 net41 VSS cparasitic c=3.4366f
+xc_net42 net42 VSS cparasitic c=1.5018f
+xc_net47 net47 VSS cparasitic c=10.2486f
+xc_net48 net48 VSS cparasitic c=7.8426f
+xc_RD_Q RD_Q VSS cparasitic c=4.8194f
+xc_RST_N RST_N VSS cparasitic c=3.6647f
+xc_WE WE VSS cparasitic c=2.4972f
+xc_WR_L WR_L VSS cparasitic c=3.2028f
+xc_WR_Q WR_Q VSS cparasitic c=9.6762f
+xc_write write VSS cparasitic c=5.0977f
 .ends cahrow_ctrl
