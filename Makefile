@@ -10,7 +10,8 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CYCLES   := $(wildcard benches/*.cycles)
 STIMULI  := $(CYCLES:.cycles=.stim)
 NETLISTS := cells/cahrow_bitcell.spice cells/cahrow_column.spice
-SETUP_HOLD := a d ce we rst
+SETUP_HOLD := a_setup a_hold d_setup d_hold ce_setup ce_hold we_setup we_hold \
+              rst_recovery rst_removal
 GENERATED := $(NETLISTS) spice/cahrow_core.spice spice/cahrow_ctrl.spice $(STIMULI) \
              benches/leakage.ic benches/powerup.ic benches/powerup_blocks.ic \
              $(SETUP_HOLD:%=benches/setuphold_%.sp)
@@ -84,12 +85,12 @@ crossings:
 	    --out build/crossings/read_ss_0v9_27 -j 1
 
 # Input setup and hold at ss, 0.9 V, -40 C on transistors, one run for each
-# input group (make -j 5 setup-hold)
+# input group and check (make -j 10 setup-hold)
 setup-hold: $(SETUP_HOLD:%=build/setuphold/%.log)
 
 build/setuphold/%.log: benches/setuphold_%.sp spice/cahrow_ctrl.spice
 	@mkdir -p build/setuphold
-	@echo "== setup and hold of input group $*, ss, 0.9 V, -40 C"
+	@echo "== $(lastword $(subst _, ,$*)) of input group $(firstword $(subst _, ,$*)), ss, 0.9 V, -40 C"
 	signoff sim signoff/cahrow.toml setuphold_$* --corner ss --at vdd=0.9 --at temp=-40 \
 	    --out build/setuphold/$* -j 1 > $@.part
 	mv $@.part $@

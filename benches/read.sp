@@ -52,7 +52,14 @@ save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 + v(xdut.xblocks.rwl15) v(xdut.xblocks.rwl0)
 + v(xdut.xblocks.rden) v(xdut.xblocks.wren)
 + v(xdut.xblocks.xdec.sel0) v(xdut.xblocks.xdec.sel5) v(xdut.xblocks.xdec.sel15)
-+ v(xdut.xblocks.wr_q) v(xdut.xblocks.xctrl.data_open) v(xdut.xblocks.xctrl.d_q0)
++ v(xdut.xblocks.wr_q)
++ v(xdut.xblocks.xctrl.clknet_2_0__leaf_data_open) v(xdut.xblocks.xctrl.clknet_2_1__leaf_data_open)
++ v(xdut.xblocks.xctrl.clknet_2_2__leaf_data_open) v(xdut.xblocks.xctrl.clknet_2_3__leaf_data_open)
++ v(xdut.xblocks.xctrl.clknet_1_0__leaf_clk) v(xdut.xblocks.xctrl.clknet_1_1__leaf_clk)
++ v(xdut.xblocks.xctrl.d_q0) v(xdut.xblocks.xctrl.d_q1) v(xdut.xblocks.xctrl.d_q2) v(xdut.xblocks.xctrl.d_q3)
++ v(xdut.xblocks.xctrl.d_q4) v(xdut.xblocks.xctrl.d_q5) v(xdut.xblocks.xctrl.d_q6) v(xdut.xblocks.xctrl.d_q7)
++ v(xdut.xblocks.xctrl.d_q8) v(xdut.xblocks.xctrl.d_q9) v(xdut.xblocks.xctrl.d_q10) v(xdut.xblocks.xctrl.d_q11)
++ v(xdut.xblocks.xctrl.d_q12) v(xdut.xblocks.xctrl.d_q13) v(xdut.xblocks.xctrl.d_q14) v(xdut.xblocks.xctrl.d_q15)
 + v(xdut.xblocks.xo0.leb)
 + v(xdut.xblocks.so0) v(xdut.xblocks.so1) v(xdut.xblocks.so2) v(xdut.xblocks.so3)
 + v(xdut.xblocks.so4) v(xdut.xblocks.so5) v(xdut.xblocks.so6) v(xdut.xblocks.so7)
@@ -177,15 +184,36 @@ echo "latch_margin_ps = $&latch_margin_ps"
 * ==============================================================================
 * Write latch hold
 * ==============================================================================
-* d_l closes before the data register moves (0xFFFF to 0x0000), and wr_l
-* closes at the clock edge before wr_q falls after the last write.
-let data_closed   = 1
-let data_moves    = 0
-let enable_closed = 1
-let enable_moves  = 0
-meas tran data_closed   when v(xdut.xblocks.xctrl.data_open)=$&half fall=1 td=$&write0_edge
-meas tran data_moves    when v(xdut.xblocks.xctrl.d_q0)=$&half fall=1 td=$&write0_edge
-meas tran enable_closed when v(clk)=$&half rise=1 td=$&read15_edge
+* d_l closes before the data registers move (0xFFFF to 0x0000), and wr_l
+* closes before wr_q falls after the last write. The latches close at the
+* leaves of the routed clock trees (clknet_* in spice/cahrow_ctrl.spice), so
+* the latest leaf is held against the earliest register output. A leaf that
+* the flow renames fails its measure, and the row with it.
+let data_closed = 0
+foreach leaf 0 1 2 3
+  let closed = 1
+  meas tran closed when v(xdut.xblocks.xctrl.clknet_2_{$leaf}__leaf_data_open)=$&half fall=1 td=$&write0_edge
+  if closed > data_closed
+    let data_closed = closed
+  end
+end
+let data_moves = 1
+foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let moves = 0
+  meas tran moves when v(xdut.xblocks.xctrl.d_q$bit)=$&half fall=1 td=$&write0_edge
+  if moves < data_moves
+    let data_moves = moves
+  end
+end
+let enable_closed = 0
+foreach leaf 0 1
+  let closed = 1
+  meas tran closed when v(xdut.xblocks.xctrl.clknet_1_{$leaf}__leaf_clk)=$&half rise=1 td=$&read15_edge
+  if closed > enable_closed
+    let enable_closed = closed
+  end
+end
+let enable_moves = 0
 meas tran enable_moves  when v(xdut.xblocks.wr_q)=$&half fall=1 td=$&read15_edge
 let hold = data_moves - data_closed
 if enable_moves - enable_closed < hold

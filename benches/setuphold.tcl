@@ -2,9 +2,10 @@
 # setuphold.tcl   Writes the input setup and hold testbench
 # ------------------------------------------------------------------------------
 # Usage: tclsh benches/setuphold.tcl
-# Writes benches/setuphold_GROUP.sp for each input group. Each test moves the
-# group across the rising edge at 14 ns and bisects the switching time until the register
-# just captures (setup, recovery) or just keeps (hold, removal) its value.
+# Writes benches/setuphold_GROUP_KIND.sp for each input group and check. Each
+# test moves the group across the rising edge at 14 ns and bisects the
+# switching time until the register just captures (setup, recovery) or just
+# keeps (hold, removal) its value.
 
 set here [file dirname [file normalize [info script]]]
 
@@ -122,11 +123,12 @@ let half = supply / 2
 set decks [dict create]
 foreach test $tests {
     lassign $test group kind old new
-    if {![dict exists $decks $group]} {
-        dict set decks $group "Cahrow input setup and hold testbench, group $group\n\n"
-        dict append decks $group "* [string repeat - 78]\n"
-        dict append decks $group "* setuphold_$group.sp   Input setup and hold of the control registers\n"
-        dict append decks $group "* [string repeat - 78]$header"
+    set bench ${group}_$kind
+    if {![dict exists $decks $bench]} {
+        dict set decks $bench "Cahrow input $kind testbench, group $group\n\n"
+        dict append decks $bench "* [string repeat - 78]\n"
+        dict append decks $bench "* setuphold_$bench.sp   Input $kind of the control registers\n"
+        dict append decks $bench "* [string repeat - 78]$header"
     }
     set deck ""
     if {$kind in {setup recovery}} {
@@ -194,11 +196,11 @@ foreach test $tests {
     }
     append deck "if valid = 1\n  echo \"${name}_ns = \$&figure\"\nelse\n"
     append deck "  echo \"$name: the bisection bounds do not bracket the edge\"\nend\n"
-    dict append decks $group $deck
+    dict append decks $bench $deck
 }
 
-dict for {group deck} $decks {
-    set channel [open [file join $here setuphold_$group.sp] w]
+dict for {bench deck} $decks {
+    set channel [open [file join $here setuphold_$bench.sp] w]
     puts -nonewline $channel "$deck.endc\n\n.end\n"
     close $channel
 }

@@ -638,3 +638,71 @@ cannot see, in a zero-delay run, a clock gate enabled by CE alone or d_l
 open in every low phase (both only cost energy), wr_l transparent in the
 high phase (the race that race_write covers on transistors), or wren
 without the RST_N gate (the word affected is the one already unknown).
+
+12 Control logic through the OpenROAD flow
+==========================================
+
+The control logic is placed and routed by the kit's stock OpenROAD flow
+(ORFS), started by flow/flow.tcl from the project's own Yosys netlist, so the
+kit latches and the clock gate that the RTL names are kept. The flow repairs
+both Liberty corners (CORNERS = slow fast), builds the clock tree with
+clusters of 8 and repairs timing after it against the SDC read again with
+propagated clocks (flow/post_cts.tcl). Only the inputs get port buffers. The
+clock is 14 ns, the shortest bench clock, with 5% derates early and late.
+Inputs, RST_N included, settle 5 ns ahead of the edge and count from the mean
+register clock arrival. The outputs count from the CLK pin, because the
+periphery takes CLK there: a_q, rd_q and wr_q must settle 1.5 ns before the
+falling edge and hold 0.1 ns after the rising edge, wr_l and d_l must settle
+4 ns before the rising edge. After routing, OpenROAD writes the netlist with
+write_cdl against the kit's CDL, and flow/spice.tcl writes it as
+spice/cahrow_ctrl.spice with each routed net's capacitance, coupling
+included, as the kit's wire-load subcircuit to VSS. The kit's CDL and SPICE
+pin orders agree for all 84 cells, and the writer still orders the pins by
+name.
+
+The run of 2026-12-25 on commit 6a0bb7b (signoff sim of bench flow, run
+folder build/flow_bench of that branch) gave no route violation, a worst
+slack of 0.093 ns at the slow corner and 0.055 ns at the fast corner, and 83
+timed endpoints, in 69 s of real time and 75 s of CPU on one thread. Four
+runs gave the same CDL, SPEF and database. The routed netlist holds 111
+cells: the 45 of the synthesis, 20 clock-tree buffers, 27 input and fanout
+buffers, 20 tie cells for the reset pins that are tied high and 2 dummy
+clock loads, with 133 wire capacitors of 332 fF in all. A run with the SDC's
+port delays removed (build/no_delays) stopped with exit 1 and 49 untimed
+endpoints, although its worst slacks were positive (0.218 and 0.061 ns),
+which is the case of design review L5.
+
+Three failures were met on the way.
+
+- The first SDC counted input delays from the CLK pin, so the flow added 45
+  delay cells to cover about 0.7 ns of clock-tree latency, and a 200 ns
+  slice of the pattern took 340 s against 178 s with the Yosys netlist.
+  Counting from the mean register arrival removed the delay cells, and
+  buffering only the inputs brought it to 263 s. The clock tree is the cost
+  that remains (182 s with its buffers bypassed in a copy).
+- resetcycle at ss read word 3 as 0xC2C2 in place of 0xC3C3. The reset tree
+  put the wr_l latch one buffer deeper than five of the d_l latches, so d_l0
+  was cleared at 126.26 ns while wr_l fell only at 126.97 ns, and the write
+  drivers drove the cleared data while WWL3 was high until 127.06 ns. The
+  reset input of the d_l latches is now RST_N OR wr_l, so they clear only
+  after the drivers have released (design review, section 5). resetcycle at
+  ss then read 32 of 32 bits.
+- With that netlist the pattern at tt, 0.9 V stopped with "timestep too
+  small" at 95.6 ns, inside the testbench's own input buffer of D9, at the
+  deck's relative tolerance of 1e-3.
+
+The read bench's write-hold race measured data_open, which is now the root
+of a buffer tree, so the margin read optimistic by two buffer delays. The
+bench now takes the latest leaf of the data_open tree and of the clock tree
+against the earliest data register output.
+- With the routed netlist the worst read cost 2.28 pJ at tt, 1.2 V, 27 C
+  against 2 pJ (bench energy, run build/energy_routed), the control block
+  0.74 pJ of it against 0.23 pJ with the Yosys netlist. The clock branch
+  that switches in every read had become ten sg13g2_buf_4: a root and two
+  leaves, three latency-balancing delay buffers and a separate register
+  tree of three, with two dummy loads. The tree is now built from
+  sg13g2_buf_2 with no delay buffers and no dummy loads, which leaves a
+  root and two leaves on CLK, and the worst read costs 1.93 pJ, the control
+  block 0.39 pJ of it (run build/energy_routed2). The worst slacks became
+  0.076 ns slow and 0.061 ns fast, and the race margins at ff, 1.32 V,
+  -40 C were 215, 257 and 139 ps (run build/read_ff_race2).

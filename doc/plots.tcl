@@ -112,13 +112,13 @@ set xrange \[60:86\]
 set yrange \[-0.05:1.0\]
 set grid
 set key outside right
-plot '$waves' every ::1 using (\$1*1e9):3 with lines title 'RWL15', \
-     '' every ::1 using (\$1*1e9):4 with lines title 'RWL0', \
-     '' every ::1 using (\$1*1e9):5 with lines title 'RBL0', \
-     '' every ::1 using (\$1*1e9):6 with lines title 'replica RBL', \
-     '' every ::1 using (\$1*1e9):7 with lines title 'rso', \
-     '' every ::1 using (\$1*1e9):8 with lines title 'le', \
-     '' every ::1 using (\$1*1e9):9 with lines linewidth 2 title 'Q0'
+plot '$waves' every ::1 using (\$1*1e9):3 with lines linecolor 'purple' title 'RWL15', \
+     '' every ::1 using (\$1*1e9):4 with lines linecolor 'dark-green' title 'RWL0', \
+     '' every ::1 using (\$1*1e9):5 with lines linecolor 'dark-cyan' title 'RBL0', \
+     '' every ::1 using (\$1*1e9):6 with lines linecolor 'orange' title 'replica RBL', \
+     '' every ::1 using (\$1*1e9):7 with lines linecolor 'goldenrod' title 'rso', \
+     '' every ::1 using (\$1*1e9):8 with lines linecolor 'blue' title 'le', \
+     '' every ::1 using (\$1*1e9):9 with lines linewidth 2 linecolor 'red' title 'Q0'
 "
 
 # ==============================================================================

@@ -42,9 +42,18 @@ export BUFFER_PORTS_ARGS    = -inputs
 # ==============================================================================
 # Clock tree and repair
 # ==============================================================================
-# The kit's fanout limit of 8 binds the clock tree as well.
+# The kit's fanout limit of 8 binds the clock tree as well. The tree is built
+# from sg13g2_buf_2, with no latency-balancing delay buffers and no dummy
+# loads, because the CLK branch switches in every read: the default tree of
+# sg13g2_buf_4 with a balanced register branch put the worst read at 2.28 pJ
+# against 2 pJ. CTS_ARGS replaces the flow's whole argument list.
 export CTS_CLUSTER_SIZE     = 8
 export CTS_BUF_DISTANCE     = 100
+export CTS_ARGS             = -sink_clustering_enable -repair_clock_nets \
+                              -distance_between_buffers $(CTS_BUF_DISTANCE) \
+                              -sink_clustering_size $(CTS_CLUSTER_SIZE) \
+                              -buf_list sg13g2_buf_2 -dont_use_dummy_load \
+                              -no_insertion_delay
 export HOLD_SLACK_MARGIN    = 0.05
 
 # Timing is repaired after the tree in flow/post_cts.tcl, against the SDC read
