@@ -42,8 +42,11 @@ cq15 q15 vss 10f
 
 * A bit compare, so the looser tolerance halves the run. At reltol 1e-3 and
 * 1e-4 the bits and the read margin were equal at tt and at ss, 0.9 V, -40 C.
+* The step is held to 0.2 ns, because with the routed control netlist a
+* 0.5 ns step stopped the run at tt, 0.9 V with "timestep too small" in an
+* input buffer. The shorter step cost no time there.
 .option reltol=1e-3
-.tran 0.1n {tstop} 0 0.5n uic
+.tran 0.1n {tstop} 0 0.2n uic
 
 * ==============================================================================
 * Run and write Q for the compare

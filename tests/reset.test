@@ -34,7 +34,7 @@ proc write_text {path text} {
 proc rtl_without_reset {} {
     global root build
     set text [read_text [file join $root rtl cahrow_ctrl.sv]]
-    set pattern {if \(!RST_N\)\s+d_l <= '0;\s+else if \(data_open\)}
+    set pattern {if \(!data_kept\)\s+d_l <= '0;\s+else if \(data_open\)}
     if {[regsub $pattern $text {if (data_open)} text] != 1} {
         error "the reset of d_l was not found in the RTL"
     }
@@ -46,7 +46,7 @@ proc rtl_without_reset {} {
 proc netlist_without_reset {} {
     global build netlist
     set text [read_text $netlist]
-    set pattern {(\\d_l\[\d+\]_latch\s*\([^;]*?\.RESET_B\()RST_N\)}
+    set pattern {(\\d_l\[\d+\]_latch\s*\([^;]*?\.RESET_B\()data_kept\)}
     if {[regsub -all $pattern $text {\11'b1)} text] != 16} {
         error "the 16 reset pins of d_l were not found in the netlist"
     }
