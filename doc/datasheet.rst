@@ -203,7 +203,33 @@ just captured the new value (setup, recovery) or just kept the old one (hold,
 removal). A negative hold means that the input may change before the clock
 edge. The figures at ss, 0.9 V, -40 C are given in the following table.
 
-@SETUP_TABLE@
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Setup (ns)
+     - Hold (ns)
+   * - A[3:0]
+     - 0.01
+     - 0.09
+   * - D[15:0]
+     - -0.85
+     - 0.99
+   * - CE
+     - 0.40
+     - -0.05
+   * - WE
+     - 0.43
+     - -0.05
+   * - RST_N, release (recovery and removal)
+     - 0.24
+     - -0.21
+
+Each figure is the worse of a rising and a falling input. D is captured on
+the gated clock of the write cycles, whose tree adds about 0.9 ns, so its
+setup is negative and its hold the longest. RST_N must stay low for at least
+one clock cycle. Pulses of 0.8 ns and 4 ns in the low phase of a write were
+simulated, and shorter pulses were not.
 
 6 Electrical characteristics
 ============================
@@ -274,8 +300,10 @@ supply and temperature that its row states.
 
 The core (16 rows of 16 bit cells and the replica cell, the 17 read columns
 and the replica load) is drawn by layout/cahrow_core.py. Its size is given in
-the following table. The periphery and the control logic are not drawn into
-the macro yet.
+the following table. The control logic is placed and routed on its own by the
+OpenROAD flow at 30% core utilization, with 2,050 um2 of cells. The other
+periphery blocks (decoder, phase block, write drivers and output latches) are
+not drawn yet, so no macro outline is given.
 
 .. list-table::
    :header-rows: 1
@@ -291,11 +319,11 @@ the macro yet.
    * - core
      - 84.6 um
      - 57.7 um
-     - @CORE_AREA@ um2
-   * - control logic, placed and routed
-     - @CTRL_WIDTH@ um
-     - @CTRL_HEIGHT@ um
-     - @CTRL_AREA@ um2
+     - 4,880 um2
+   * - control logic, placed and routed (block outline)
+     - 108.3 um
+     - 108.3 um
+     - 11,734 um2
 
 .. image:: cahrow_core_layout.png
    :alt: Core layout

@@ -357,9 +357,10 @@ reading, D8 to D12 from the second.
      - The logic's reset test would see unknown outputs, because d_l and
        the address registers have no reset.
      - medium
-     - d_l from the kit's latch with reset (sg13g2_dlhrq_1), the reset test
-       with the clock running and the inputs driven. The address registers
-       keep no reset (L3).
+     - d_l from the kit's latch with reset (sg13g2_dlhrq_1), cleared once
+       wr_l has cleared (section 5), and the reset test with the clock
+       running and the inputs driven. The address registers keep no reset
+       (L3).
      - reset_unknown and reset_checked (bench reset: the control RTL, its
        gate-level netlist and the model's Q, 62 bits). tests/reset.test
        shows that the RTL without the d_l reset gives 16 unknown outputs.

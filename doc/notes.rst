@@ -706,3 +706,64 @@ against the earliest data register output.
   block 0.39 pJ of it (run build/energy_routed2). The worst slacks became
   0.076 ns slow and 0.061 ns fast, and the race margins at ff, 1.32 V,
   -40 C were 215, 257 and 139 ps (run build/read_ff_race2).
+
+13 Input setup and hold
+=======================
+
+Setup and hold of the inputs were measured once on transistors at ss,
+0.9 V, -40 C with ``make -j4 setup-hold`` on 2026-12-25 (commit ea8333c, run
+folders build/setuphold). Each of the ten decks (benches/setuphold_*.sp,
+written by benches/setuphold.tcl) holds the routed control netlist with a
+kit buffer on every input and the phase block's clock inverter on CLK. Each
+test moves one input group across the rising edge and bisects its switching
+time, from a passing 3 ns to a failing -1 ns, to 31 ps. The figure is taken
+between the pins at half supply in the last passing run. Setup and recovery
+pass when the registers capture the new level, and hold and removal pass
+when they keep the old one. The results in ns are given in the following
+table. A negative figure means that the input may change after the edge
+(setup) or before it (hold).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Checked at
+     - Setup, rising
+     - Setup, falling
+     - Hold, rising
+     - Hold, falling
+   * - A[3:0]
+     - a_q
+     - 0.013
+     - -0.056
+     - 0.045
+     - 0.091
+   * - D[15:0]
+     - d_l after the falling edge
+     - -0.852
+     - -0.895
+     - 0.946
+     - 0.988
+   * - CE
+     - wr_q, rd_q and d_l
+     - 0.401
+     - 0.264
+     - -0.369
+     - -0.048
+   * - WE
+     - wr_q, rd_q and d_l
+     - 0.435
+     - 0.298
+     - -0.062
+     - -0.051
+
+The release of RST_N needs a recovery of 0.242 ns and a removal of
+-0.211 ns, checked at wr_q in a write. D is captured by registers on the
+gated clock, whose tree adds about 0.9 ns, so its setup is negative and its
+hold is the longest. The testbenches change the inputs a quarter period
+ahead of the edge, which leaves every hold and setup with more than 3 ns.
+
+The first runs of these decks held all tests of one group in one deck.
+Five such decks, run together with other simulations on the same cores,
+reached the 25-minute limit of a run before their last test, so the decks
+were split by check.
