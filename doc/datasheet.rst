@@ -17,13 +17,13 @@ sags to 0.9 V.
 - 9T bit cell with a read port of three series NMOS devices, so a read never
   disturbs the latch and an unread cell leaks onto its read bitline through
   two off devices
-- read access of @T_ACCESS@ ns at the slow corner, 0.9 V and -40 C, on the
+- read access of 4.21 ns at the slow corner, 0.9 V and -40 C, on the
   extracted core, against 6 ns
 - output latches opened by a replica column, so a Q that reads the same value
   twice does not glitch
 - supply 0.9 to 1.32 V, temperature -40 to 85 C, no trim
-- standby current of the array @LEAKAGE@ uA at ff, 1.2 V, 85 C
-- read energy @READ_PJ@ pJ for the worst single read at tt, 1.2 V
+- standby current of the array 0.49 uA at ff, 1.2 V, 85 C
+- read energy 1.93 pJ for the worst single read at tt, 1.2 V
 - core of 84.6 um by 57.7 um, drawn under the PDK's logic rules
 
 The figures of this datasheet come from the runs named in section 11. Each
@@ -177,10 +177,60 @@ Read access is measured from the read word line at its driver (50%) to Q
 column. A Q that rises waits for the later of its own column and the replica.
 The clock may be as short as 14 ns (7 ns a phase), so that a read at the
 6 ns limit still fits in its phase. The CLK falling edge reaches the read word
-line @T_CLK_RWL@ ns later at ss, 0.9 V, -40 C. The following table gives the
+line 1.20 ns later at ss, 0.9 V, -40 C. The following table gives the
 access on the extracted core.
 
-@ACCESS_TABLE@
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature
+     - Q rising (ns)
+     - Q falling (ns)
+   * - tt
+     - -40 C
+     - 2.85
+     - 2.78
+   * - tt
+     - 85 C
+     - 2.33
+     - 2.25
+   * - ss
+     - -40 C
+     - 4.21
+     - 4.12
+   * - ss
+     - 85 C
+     - 3.35
+     - 3.27
+   * - ff
+     - -40 C
+     - 1.97
+     - 1.90
+   * - ff
+     - 85 C
+     - 1.68
+     - 1.62
+   * - sf
+     - -40 C
+     - 3.04
+     - 2.99
+   * - sf
+     - 85 C
+     - 2.42
+     - 2.38
+   * - fs
+     - -40 C
+     - 2.70
+     - 2.59
+   * - fs
+     - 85 C
+     - 2.27
+     - 2.17
+
+Every figure is taken at 0.9 V on the extracted core, with the routed control
+logic, and is at most 6 ns. The real-number model gives the same access
+within 4 to 6.3% at each of these points (model_agreement).
 
 Read access against supply at the slow corner and -40 C is plotted below.
 
@@ -236,7 +286,49 @@ simulated, and shorter pulses were not.
 
 The supply, current and energy figures are given in the following table.
 
-@ELECTRICAL_TABLE@
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Parameter
+     - Condition
+     - Value
+     - Netlist
+   * - supply voltage
+     -
+     - 0.9 to 1.32 V
+     -
+   * - temperature
+     -
+     - -40 to 85 C
+     -
+   * - standby current of the array (VSSC and VSS of the core, with the
+       write drivers), worst of write bitlines floating, at 0 V and at VDD
+     - ff, 1.2 V, 85 C
+     - 0.494 uA (0.367 uA VSSC, 0.127 uA VSS)
+     - extracted core
+   * - standby current of the core alone
+     - ff, 1.2 V, 85 C
+     - 0.437 uA
+     - extracted core
+   * - read energy, worst single read (0xFFFF after 0x0000 at another
+       address)
+     - tt, 1.2 V, 27 C
+     - 1.93 pJ
+     - extracted core
+   * - of which control logic, phase block, decoder, core, output latches
+     - tt, 1.2 V, 27 C
+     - 0.39, 0.23, 0.19, 0.77, 0.35 pJ
+     - extracted core
+   * - write energy, worst of 0x0000 over 0x0000 and 0xFFFF over 0x0000
+     - tt, 1.2 V, 27 C
+     - 2.89 pJ
+     - extracted core
+
+The energies are integrated over all supplies from the falling edge that
+starts the cycle to the next falling edge, with 10 fF on each Q. The standby
+current is taken after a write and one idle cycle with CLK stopped low. The
+periphery's own standby current is not measured.
 
 7 Margins
 =========
@@ -247,7 +339,51 @@ the static noise margin of the latch with both word lines low. Write margin
 is the write-bitline voltage at which the cell flips with the write word line
 high. The following table gives the worst point of each margin.
 
-@MARGIN_TABLE@
+.. list-table::
+   :header-rows: 1
+   :widths: 26 18 10 10 14 10 12
+
+   * - Margin
+     - Worst point
+     - Mean
+     - Sigma
+     - Worst 3-sigma end
+     - Limit
+     - Netlist
+   * - hold SNM
+     - ff, 0.9 V, 85 C
+     - 313.5 mV
+     - 12.5 mV
+     - 276 mV
+     - 150 mV
+     - schematic cell
+   * - write margin
+     - ss, 0.9 V, -40 C
+     - 304.6 mV
+     - 16.1 mV
+     - 256 mV
+     - 100 mV
+     - schematic cell
+   * - read over keeper current at the sense trip
+     - sf, 0.9 V, -40 C
+     - 9.98
+     - 0.53
+     - 8.38
+     - 4
+     - schematic column
+   * - replica delay, RWL to rso
+     - ss, 0.9 V, -40 C
+     - 3.49 ns
+     - 0.17 ns
+     - 3.99 ns
+     - 4.2 ns
+     - schematic columns
+
+Every sample held both states at 0.7 V, ss, 0 C (retention, a stretch row
+of the specification). The keeper holds the read bitline 393 mV above the
+sense trip against fifteen leaking cells for 1 us at ff, 0.9 V, 85 C, the
+worst of ff and fs at 0.9 and 1.32 V, and the replica trips at least
+0.268 ns after a nominal data column at every corner.
 
 The hold butterfly of one cell at tt, 0.9 V, 27 C, without mismatch, is
 plotted below.
@@ -359,4 +495,34 @@ No Liberty or LEF view is delivered. The model is the timing view.
 11 Runs
 =======
 
-@RUNS@
+The figures of this datasheet come from the runs in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Run
+     - Figures
+   * - CI run of 2026-12-25 from 14:53 to 15:40 on a clean clone of commit
+       0575bfe (``.ci/run``, report in build/signoff/cahrow and
+       build/signoff/cahrow_core)
+     - read access, race margins, energies, standby currents, margins and
+       their Monte Carlo statistics, model agreement, the flow's slack and
+       the pattern at every corner
+   * - ``make -j4 setup-hold`` of 2026-12-25 with the netlist and decks of
+       commit 9e9b558 (build/setuphold)
+     - input setup and hold, RST_N recovery and removal
+   * - ``make plots`` of 2026-12-25, 13:30 to 13:40, on commit 446a64b
+       (build/plots)
+     - the plots of sections 5 and 7. The control netlist of that commit
+       still had the larger clock tree that the flow first built (design
+       notes, section 12), which the read access hardly sees: 4.206 ns at
+       ss, 0.9 V, -40 C there against 4.208 ns in the CI run.
+   * - the flow run of ``make`` on commit 0575bfe (build/flow)
+     - size of the routed control logic
+   * - ``make layout`` and ``make layout-picture``
+     - core size and picture
+
+The statistics of section 7 were read from the run logs of each sample of
+that CI run. Every figure from the schematic says so, and every other one
+is on the extracted core.

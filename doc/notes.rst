@@ -711,8 +711,8 @@ against the earliest data register output.
 =======================
 
 Setup and hold of the inputs were measured once on transistors at ss,
-0.9 V, -40 C with ``make -j4 setup-hold`` on 2026-12-25 (commit ea8333c, run
-folders build/setuphold). Each of the ten decks (benches/setuphold_*.sp,
+0.9 V, -40 C with ``make -j4 setup-hold`` on 2026-12-25, with the netlist
+and decks of commit 9e9b558 (run folders build/setuphold). Each of the ten decks (benches/setuphold_*.sp,
 written by benches/setuphold.tcl) holds the routed control netlist with a
 kit buffer on every input and the phase block's clock inverter on CLK. Each
 test moves one input group across the rising edge and bisects its switching
@@ -767,3 +767,17 @@ The first runs of these decks held all tests of one group in one deck.
 Five such decks, run together with other simulations on the same cores,
 reached the 25-minute limit of a run before their last test, so the decks
 were split by check.
+
+14 Testbench time with the routed control
+=========================================
+
+The routed control netlist, with its clock tree and input buffers, makes
+every macro run longer. A whole CI run on a clean clone of commit ea8333c,
+started while four setup and hold runs were still using the same 8 cores,
+was stopped by hand after 36 minutes: two pattern runs (tt at 1.2 V and sf
+at 0.9 V) had reached the 25-minute limit of a run, and the other four took
+1,301 to 1,442 s of analysis. With the 0.2 ns step and no other load, the
+pattern took 1,069 s at tt, 0.9 V and 1,117 s at ss in the runs that chose
+the step (the routed netlist before the clock-tree repair, with two other
+patterns beside them). The limit of 25 minutes therefore holds only on a
+machine that runs CI alone, and the CI run in the README was made that way.
