@@ -167,11 +167,13 @@ foreach test $tests {
             lappend low $node
         }
     }
-    foreach nodes [list $high $low] wrong {< >} {
+    # A failed meas keeps its old level, so each starts from a failing one
+    foreach nodes [list $high $low] wrong {< >} failed {0 supply} {
         if {[llength $nodes] == 0} {
             continue
         }
         append deck "  foreach node $nodes\n"
+        append deck "    let level = $failed\n"
         append deck "    meas tran level find v(\$node) at=22n\n"
         append deck "    if level $wrong half\n      let good = 0\n    end\n  end\n"
     }
@@ -186,9 +188,11 @@ foreach test $tests {
     append deck "let switched = switch + 0.1e-9\n"
     append deck "alter @$source\[pwl\] = \[ 0 \$&old \$&switch \$&old \$&switched \$&new 100e-9 \$&new \]\n"
     append deck "tran 0.02n 23n\n"
+    append deck "let t_clock = -1\nlet t_input = -1\n"
     append deck "meas tran t_clock when v(clk)=half rise=2\n"
     set edge [expr {$new ? "rise" : "fall"}]
     append deck "meas tran t_input when v($pin)=half $edge=1\n"
+    append deck "if t_clock < 0\n  let valid = 0\nend\nif t_input < 0\n  let valid = 0\nend\n"
     if {$sign < 0} {
         append deck "let figure = (t_clock - t_input) * 1e9\n"
     } else {
