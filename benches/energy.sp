@@ -3,7 +3,7 @@ Cahrow read energy testbench
 * ------------------------------------------------------------------------------
 * energy.sp   Energy of each read, block by block
 * ------------------------------------------------------------------------------
-* Falling edges start the reads at 90, 110, 130, 150 and 170 ns (words 5, 3,
+* Falling edges start the reads at 70, 90, 110, 130 and 150 ns (words 5, 3,
 * 3, 5, 3). Each read is integrated over 20 ns from its own falling edge, so
 * the precharge that restores its bitlines at the next rising edge is in its
 * window.
@@ -49,7 +49,8 @@ cq13 q13 vss 10f
 cq14 q14 vss 10f
 cq15 q15 vss 10f
 
-.tran 0.05n 190n 0 0.5n uic
+.option method=trap
+.tran 0.05n {tstop} 0 1n uic
 
 * ==============================================================================
 * Energy of each read
@@ -62,7 +63,9 @@ save i(vctrl) i(vphase) i(vdec) i(vcore) i(vwdrv) i(vdout)
 + v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 run
 
-compose starts values 90e-9 110e-9 130e-9 150e-9 170e-9
+* Windows from the falling edges of cycles 2 to 6
+compose starts values 2.5 3.5 4.5 5.5 6.5
+let starts = first + starts * period
 compose words values 0 1 1 0 1
 let half = supply / 2
 let worst_pj = 0
@@ -71,10 +74,10 @@ let bits_wrong = 0
 foreach number 1 2 3 4 5
   let read = $number - 1
   let start = starts[read]
-  let stop = start + 20e-9
+  let stop = start + period
 
   * Word read, sampled just before the next rising edge
-  let sample = start + 9.8e-9
+  let sample = start + period / 2 - 0.2n
   foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let level = -1
     meas tran level find v(q$bit) at=$&sample
@@ -98,7 +101,7 @@ foreach number 1 2 3 4 5
 end
 
 * Blocks in the worst read
-let stop = worst_start + 20e-9
+let stop = worst_start + period
 foreach block ctrl phase dec core wdrv dout
   let charge = -1
   meas tran charge integ i(v$block) from=$&worst_start to=$&stop
@@ -108,12 +111,13 @@ end
 
 * Writes of 0x0000 to word 5 and of 0xFFFF over 0x0000 to word 3, for the
 * datasheet, in the same windows
-compose write_starts values 50e-9 70e-9
+compose write_starts values 0.5 1.5
+let write_starts = first + write_starts * period
 let write_pj = 0
 foreach number 1 2
   let write = $number - 1
   let start = write_starts[write]
-  let stop = start + 20e-9
+  let stop = start + period
   let energy_pj = 0
   foreach block ctrl phase dec core wdrv dout
     let charge = -1

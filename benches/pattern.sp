@@ -42,11 +42,12 @@ cq15 q15 vss 10f
 
 * A bit compare, so the looser tolerance halves the run. At reltol 1e-3 and
 * 1e-4 the bits and the read margin were equal at tt and at ss, 0.9 V, -40 C.
-* The step is held to 0.2 ns, because with the routed control netlist a
-* 0.5 ns step stopped the run at tt, 0.9 V with "timestep too small" in an
-* input buffer. The shorter step cost no time there.
+* Between edges the step may grow to 1 ns, which cut the Newton iterations
+* by a sixth with the same bits. Trapezoidal steps stopped the pattern at
+* tt, 0.9 V with "timestep too small" in the clock buffer, so the run keeps
+* Gear (design notes, section 17).
 .option reltol=1e-3
-.tran 0.1n {tstop} 0 0.2n uic
+.tran 0.1n {tstop} 0 1n uic
 
 * ==============================================================================
 * Run and write Q for the compare

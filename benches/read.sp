@@ -4,8 +4,8 @@ Cahrow read testbench
 * read.sp   Access time on both edges of Q and race margins
 * ------------------------------------------------------------------------------
 * Write word 15 with 0xFFFF, write word 0 with 0x0000, read word 15, read
-* word 0, idle at word 5 (benches/read.cycles). With the 14 ns period the
-* rising edges fall at 2 to 6 periods: 28, 42, 56, 70 and 84 ns.
+* word 0, idle at word 5 (benches/read.cycles). After the 10 ns power-up the
+* rising edges fall at 17, 31, 45, 59 and 73 ns.
 
 .include ../spice/cahrow.spice
 .include read.stim
@@ -44,7 +44,11 @@ cq13 q13 vss 10f
 cq14 q14 vss 10f
 cq15 q15 vss 10f
 
-.tran 0.02n {tstop} 0 0.2n uic
+* Trapezoidal steps up to 1 ns moved read access by at most 0.4% and the race
+* margins by at most 2.8 ps at tt, at ss, 0.9 V, -40 C and at ff, 1.32 V,
+* -40 C, with a fifth fewer Newton iterations (design notes, section 17).
+.option method=trap
+.tran 0.02n {tstop} 0 1n uic
 
 .control
 save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
@@ -85,12 +89,12 @@ wrdata read_waves.txt v(clk) v(xdut.xblocks.rwl15) v(xdut.xblocks.rwl0)
 * Cycle edges
 * ==============================================================================
 * Each window opens 1 ns ahead of its rising edge.
-let write0_edge  = 3 * period - 1n
-let read15_edge  = 4 * period - 1n
-let read0_edge   = 5 * period - 1n
-let idle_edge    = 6 * period - 1n
-let read15_after = 4 * period + 2n
-let read0_after  = 5 * period + 2n
+let write0_edge  = first + period - 1n
+let read15_edge  = first + 2 * period - 1n
+let read0_edge   = first + 3 * period - 1n
+let idle_edge    = first + 4 * period - 1n
+let read15_after = first + 2 * period + 2n
+let read0_after  = first + 3 * period + 2n
 
 * ==============================================================================
 * Read access

@@ -43,8 +43,8 @@ cq15 q15 vss 10f
 * A relative tolerance of 3e-4 gave the same bits and read margin as 1e-4 at
 * every corner in 40% less time. At 1e-3 this run stopped with a time-step
 * error on the clock node at ss, 0.9 V, -40 C, 135 ns in.
-.option reltol=3e-4
-.tran 0.1n {tstop} 0 0.5n uic
+.option reltol=3e-4 method=trap
+.tran 0.1n {tstop} 0 1n uic
 
 * ==============================================================================
 * Run and write Q for the compare

@@ -33,14 +33,14 @@ test vectors-2 {the clock rises at each period and falls half a period later} {
     regexp {vclk clk_in 0 pwl\(0 0 20n 0 20.1n \{vdd\} 30n \{vdd\} 30.1n 0 40n 0 40.1n \{vdd\}} $text
 } 1
 
-test vectors-3 {data bit 0 moves a quarter period ahead of each write edge} {
+test vectors-3 {data bit 0 moves at the falling edge ahead of each write edge} {
     set text [slurp [generate vectors_small].stim]
-    regexp {vd0 d0_in 0 pwl\(0 0 35n 0 35.1n \{vdd\} 75n \{vdd\} 75.1n 0\)} [string map {"\n+ " ""} $text]
+    regexp {vd0 d0_in 0 pwl\(0 0 30n 0 30.1n \{vdd\} 70n \{vdd\} 70.1n 0\)} [string map {"\n+ " ""} $text]
 } 1
 
 test vectors-4 {a reset pulse in a write pulls RST_N low inside the cycle} {
     set text [string map {"\n+ " ""} [slurp [generate vectors_small].stim]]
-    regexp {vrst_n rst_n_in 0 pwl\(0 0 35n 0 35.1n \{vdd\} 92n \{vdd\} 92.1n 0 96n 0 96.1n \{vdd\}\)} $text
+    regexp {vrst_n rst_n_in 0 pwl\(0 0 30n 0 30.1n \{vdd\} 92n \{vdd\} 92.1n 0 96n 0 96.1n \{vdd\}\)} $text
 } 1
 
 test vectors-5 {address 16 fails} -body {
@@ -64,9 +64,9 @@ test vectors-9 {a period line sets the clock period} {
     regexp {vclk clk_in 0 pwl\(0 0 16n 0 16.1n \{vdd\} 24n \{vdd\} 24.1n 0 32n 0 32.1n \{vdd\}} $text
 } 1
 
-test vectors-10 {a list with a period hands it and the stop time to the control block} {
+test vectors-10 {a list with a period hands it, the first edge and the stop time to the control block} {
     set text [slurp [generate vectors_kept].stim]
-    list [regexp -line {^\.param tstop=64n$} $text] [regexp -line {^\.csparam tstop=64n period=16n$} $text]
+    list [regexp -line {^\.param tstop=64n$} $text] [regexp -line {^\.csparam tstop=64n period=16n first=16n$} $text]
 } {1 1}
 
 test vectors-11 {a list without a period keeps 20 ns and writes no .csparam} {
@@ -77,7 +77,7 @@ test vectors-11 {a list without a period keeps 20 ns and writes no .csparam} {
 test vectors-12 {a kept write pulses RST_N late in its cycle and its word is checked} {
     set stem [generate vectors_kept]
     set text [string map {"\n+ " ""} [slurp $stem.stim]]
-    list [regexp {vrst_n rst_n_in 0 pwl\(0 0 28n 0 28.1n \{vdd\} 46n \{vdd\} 46.1n 0 47n 0 47.1n \{vdd\}\)} $text] \
+    list [regexp {vrst_n rst_n_in 0 pwl\(0 0 24n 0 24.1n \{vdd\} 46n \{vdd\} 46.1n 0 47n 0 47.1n \{vdd\}\)} $text] \
         [lrange [split [string trim [slurp $stem.expect]] "\n"] 2 end]
 } {1 {{63.9 00F1 3}}}
 
@@ -96,5 +96,23 @@ test vectors-15 {a period below 14 ns fails} -body {
 test vectors-16 {a period after the first cycle fails} -body {
     generate vectors_late
 } -returnCodes error -match glob -result {*before the first cycle*}
+
+test vectors-17 {a power-up holds every input low and puts the first edge half a period after it} {
+    set stem [generate vectors_powerup]
+    set text [string map {"\n+ " ""} [slurp $stem.stim]]
+    list [regexp {vclk clk_in 0 pwl\(0 0 15n 0 15.1n \{vdd\} 22n \{vdd\} 22.1n 0 29n 0 29.1n \{vdd\}} $text] \
+        [regexp {vrst_n rst_n_in 0 pwl\(0 0 8n 0 8.1n \{vdd\}\)} $text] \
+        [regexp {va0 a0_in 0 pwl\(0 0 8n 0 8.1n \{vdd\}\)} $text] \
+        [regexp -line {^\.csparam tstop=43n period=14n first=15n$} $text] \
+        [lrange [split [string trim [slurp $stem.expect]] "\n"] 2 end]
+} {1 1 1 1 {{42.9 0005 1}}}
+
+test vectors-18 {a second power-up fails} -body {
+    generate vectors_powerup_twice
+} -returnCodes error -match glob -result {*powerup must come once*}
+
+test vectors-19 {a power-up of no length fails} -body {
+    generate vectors_powerup_zero
+} -returnCodes error -match glob -result {*powerup NS*}
 
 cleanupTests
