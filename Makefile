@@ -15,8 +15,9 @@ SETUP_HOLD := a_setup a_hold d_setup d_hold ce_setup ce_hold we_setup we_hold \
 GENERATED := $(NETLISTS) spice/cahrow_core.spice spice/cahrow_ctrl.spice $(STIMULI) \
              benches/leakage.ic benches/powerup.ic benches/powerup_blocks.ic \
              $(SETUP_HOLD:%=benches/setuphold_%.sp)
+REBUILT   := build/rebuilt
 
-.PHONY: all views test check signoff generated sizing clean
+.PHONY: all views test check signoff rebuilt sizing clean
 .PHONY: crossings setup-hold plots
 .PHONY: layout layout-rules layout-picture
 
@@ -48,23 +49,58 @@ $(SETUP_HOLD:%=benches/setuphold_%.sp) &: benches/setuphold.tcl
 	tclsh benches/setuphold.tcl
 
 # ==============================================================================
+# Fresh copies of the generated views
+# ==============================================================================
+# Every generated view is built again under build/rebuilt by its own
+# generator, and the [[rebuilt]] entries of signoff/cahrow.toml compare each
+# copy with the committed file. Nothing here writes a committed file. The
+# expected reads (*.expect) are written with their stimuli.
+
+rebuilt: $(GENERATED:%=$(REBUILT)/%)
+
+$(REBUILT)/cells/%.spice: cells/%.sch cells/%.sym
+	$(xschem_netlist)
+
+$(REBUILT)/spice/cahrow_core.spice: spice/cahrow_core.tcl
+	@mkdir -p $(@D)
+	tclsh spice/cahrow_core.tcl $@
+
+$(REBUILT)/spice/cahrow_ctrl.spice: $(CTRL_SPICE_INPUTS)
+	@mkdir -p $(@D)
+	$(ctrl_spice) $@
+
+# vectors.tcl writes beside its cycle list, so the list is copied first.
+$(REBUILT)/benches/%.stim: benches/%.cycles benches/vectors.tcl
+	@mkdir -p $(@D)
+	cp $< $(@D)/$*.cycles
+	tclsh benches/vectors.tcl $(@D)/$*.cycles
+
+$(REBUILT)/benches/leakage.ic $(REBUILT)/benches/powerup.ic $(REBUILT)/benches/powerup_blocks.ic &: benches/cell_ic.tcl
+	@mkdir -p $(REBUILT)/benches
+	tclsh benches/cell_ic.tcl $(REBUILT)/benches
+
+$(SETUP_HOLD:%=$(REBUILT)/benches/setuphold_%.sp) &: benches/setuphold.tcl
+	@mkdir -p $(REBUILT)/benches
+	tclsh benches/setuphold.tcl $(REBUILT)/benches
+
+# ==============================================================================
 # Checks
 # ==============================================================================
-test: views
+# The tests and the sign-off read these build products, none of them
+# committed. The committed generated views are checked through their fresh
+# copies, so a check never rewrites them.
+BUILT := build/synth/cahrow_ctrl.v $(CTRL_ROUTED)/6_final.v layout
+
+test: $(BUILT)
 	tclsh tests/all.tcl
 
-# Committed views must equal the ones built afresh
-generated:
-	$(MAKE) -B views
-	git diff --exit-code --stat -- $(GENERATED) $(CYCLES:.cycles=.expect)
-
-signoff: views
+signoff: $(BUILT) rebuilt
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || exit 1; \
 	done
 
-check: test generated layout-rules signoff
+check: test rebuilt layout-rules signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
 

@@ -17,7 +17,16 @@
 # macro benches reset is held for the first 35 ns and the clock stays low for
 # the first 20 ns, so every other node settles before the first edge.
 
+# Usage: tclsh benches/cell_ic.tcl ?FOLDER?, which writes into benches/ unless
+# a folder is given
 set here [file dirname [info script]]
+if {$argc > 1} {
+    puts stderr "usage: tclsh benches/cell_ic.tcl ?FOLDER?"
+    exit 1
+}
+if {$argc == 1} {
+    set here [lindex $argv 0]
+}
 
 # Lines for the 256 cells of the core instance core, with q and qb given,
 # and for its 16 replica cells, which always hold 1. The benches simulate the

@@ -1,13 +1,20 @@
 # ------------------------------------------------------------------------------
 # setuphold.tcl   Writes the input setup and hold testbench
 # ------------------------------------------------------------------------------
-# Usage: tclsh benches/setuphold.tcl
-# Writes benches/setuphold_GROUP_KIND.sp for each input group and check. Each
-# test moves the group across the rising edge at 14 ns and bisects the
-# switching time until the register just captures (setup, recovery) or just
-# keeps (hold, removal) its value.
+# Usage: tclsh benches/setuphold.tcl ?FOLDER?
+# Writes setuphold_GROUP_KIND.sp for each input group and check, into benches/
+# unless a folder is given. Each test moves the group across the rising edge
+# at 14 ns and bisects the switching time until the register just captures
+# (setup, recovery) or just keeps (hold, removal) its value.
 
 set here [file dirname [file normalize [info script]]]
+if {$argc > 1} {
+    puts stderr "usage: tclsh benches/setuphold.tcl ?FOLDER?"
+    exit 1
+}
+if {$argc == 1} {
+    set here [lindex $argv 0]
+}
 
 # ==============================================================================
 # Tests

@@ -9,12 +9,17 @@ CTRL_CELLS          := $(CTRL_STDCELL)/spice/sg13g2_stdcell.spice
 CTRL_FLOW           := flow/flow.tcl flow/reports.tcl flow/timing.tcl flow/config.mk flow/cahrow_ctrl.sdc \
                        flow/post_cts.tcl flow/tracks.tcl flow/fastroute.tcl
 
-# Stock OpenROAD flow, with its figures
-$(CTRL_ROUTED)/6_final.cdl $(CTRL_ROUTED)/6_final.spef &: build/synth/cahrow_ctrl.v $(CTRL_FLOW)
+# Stock OpenROAD flow, with its figures. The routed Verilog is read by the
+# reset test.
+$(CTRL_ROUTED)/6_final.cdl $(CTRL_ROUTED)/6_final.spef $(CTRL_ROUTED)/6_final.v &: build/synth/cahrow_ctrl.v $(CTRL_FLOW)
 	tclsh flow/flow.tcl $(CTRL_RUN)
 
-# SPICE subcircuit with the routed wire capacitance
-spice/cahrow_ctrl.spice: build/synth/cahrow_ctrl.v $(CTRL_ROUTED)/6_final.cdl $(CTRL_ROUTED)/6_final.spef \
-                         flow/spice.tcl $(CTRL_CDL) $(CTRL_CELLS)
-	tclsh flow/spice.tcl build/synth/cahrow_ctrl.v $(CTRL_ROUTED)/6_final.cdl $(CTRL_ROUTED)/6_final.spef \
-	    $(CTRL_CDL) $(CTRL_CELLS) $@
+# SPICE subcircuit with the routed wire capacitance, also written as a fresh
+# copy under build/rebuilt from the same flow run
+CTRL_SPICE_INPUTS   := build/synth/cahrow_ctrl.v $(CTRL_ROUTED)/6_final.cdl $(CTRL_ROUTED)/6_final.spef \
+                       flow/spice.tcl $(CTRL_CDL) $(CTRL_CELLS)
+ctrl_spice           = tclsh flow/spice.tcl build/synth/cahrow_ctrl.v $(CTRL_ROUTED)/6_final.cdl \
+                       $(CTRL_ROUTED)/6_final.spef $(CTRL_CDL) $(CTRL_CELLS)
+
+spice/cahrow_ctrl.spice: $(CTRL_SPICE_INPUTS)
+	$(ctrl_spice) $@
