@@ -14,7 +14,7 @@ SETUP_HOLD := a_setup a_hold d_setup d_hold ce_setup ce_hold we_setup we_hold \
               rst_recovery rst_removal
 GENERATED := $(NETLISTS) spice/cahrow_core.spice spice/cahrow_ctrl.spice $(STIMULI) \
              benches/leakage.ic benches/powerup.ic benches/powerup_blocks.ic \
-             $(SETUP_HOLD:%=benches/setuphold_%.sp)
+             $(SETUP_HOLD:%=benches/setuphold_%.sp) benches/read_leaves.inc
 REBUILT   := build/rebuilt
 
 .PHONY: all views test check signoff rebuilt sizing clean
@@ -47,6 +47,9 @@ benches/leakage.ic benches/powerup.ic benches/powerup_blocks.ic &: benches/cell_
 
 $(SETUP_HOLD:%=benches/setuphold_%.sp) &: benches/setuphold.tcl
 	tclsh benches/setuphold.tcl
+
+benches/read_leaves.inc: spice/cahrow_ctrl.spice benches/clock_leaves.tcl $(CTRL_CELLS)
+	tclsh benches/clock_leaves.tcl spice/cahrow_ctrl.spice $(CTRL_CELLS) $@
 
 # ==============================================================================
 # Fresh copies of the generated views
@@ -82,6 +85,10 @@ $(REBUILT)/benches/leakage.ic $(REBUILT)/benches/powerup.ic $(REBUILT)/benches/p
 $(SETUP_HOLD:%=$(REBUILT)/benches/setuphold_%.sp) &: benches/setuphold.tcl
 	@mkdir -p $(REBUILT)/benches
 	tclsh benches/setuphold.tcl $(REBUILT)/benches
+
+$(REBUILT)/benches/read_leaves.inc: $(REBUILT)/spice/cahrow_ctrl.spice benches/clock_leaves.tcl $(CTRL_CELLS)
+	@mkdir -p $(@D)
+	tclsh benches/clock_leaves.tcl $< $(CTRL_CELLS) $@
 
 # ==============================================================================
 # Checks

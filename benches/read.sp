@@ -12,6 +12,8 @@ Cahrow read testbench
 * Every cell starts holding 0, and the run skips the operating point (uic):
 * the reason is given in benches/cell_ic.tcl.
 .include powerup.ic
+* Clock-tree leaves of the routed control netlist, with their saves
+.include read_leaves.inc
 .csparam supply={vdd}
 
 * ==============================================================================
@@ -53,9 +55,6 @@ save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 + v(xdut.xblocks.rden) v(xdut.xblocks.wren)
 + v(xdut.xblocks.xdec.sel0) v(xdut.xblocks.xdec.sel5) v(xdut.xblocks.xdec.sel15)
 + v(xdut.xblocks.wr_q)
-+ v(xdut.xblocks.xctrl.clknet_2_0__leaf_data_open) v(xdut.xblocks.xctrl.clknet_2_1__leaf_data_open)
-+ v(xdut.xblocks.xctrl.clknet_2_2__leaf_data_open) v(xdut.xblocks.xctrl.clknet_2_3__leaf_data_open)
-+ v(xdut.xblocks.xctrl.clknet_1_0__leaf_clk) v(xdut.xblocks.xctrl.clknet_1_1__leaf_clk)
 + v(xdut.xblocks.xctrl.d_q0) v(xdut.xblocks.xctrl.d_q1) v(xdut.xblocks.xctrl.d_q2) v(xdut.xblocks.xctrl.d_q3)
 + v(xdut.xblocks.xctrl.d_q4) v(xdut.xblocks.xctrl.d_q5) v(xdut.xblocks.xctrl.d_q6) v(xdut.xblocks.xctrl.d_q7)
 + v(xdut.xblocks.xctrl.d_q8) v(xdut.xblocks.xctrl.d_q9) v(xdut.xblocks.xctrl.d_q10) v(xdut.xblocks.xctrl.d_q11)
@@ -186,13 +185,13 @@ echo "latch_margin_ps = $&latch_margin_ps"
 * ==============================================================================
 * d_l closes before the data registers move (0xFFFF to 0x0000), and wr_l
 * closes before wr_q falls after the last write. The latches close at the
-* leaves of the routed clock trees (clknet_* in spice/cahrow_ctrl.spice), so
-* the latest leaf is held against the earliest register output. A leaf that
-* the flow renames fails its measure, and the row with it.
+* leaves of the routed clock trees that drive their enables, which
+* read_leaves.inc lists from the routed netlist (benches/clock_leaves.tcl),
+* so the latest leaf is held against the earliest register output.
 let data_closed = 0
-foreach leaf 0 1 2 3
+foreach leaf $data_leaves
   let closed = 1
-  meas tran closed when v(xdut.xblocks.xctrl.clknet_2_{$leaf}__leaf_data_open)=$&half fall=1 td=$&write0_edge
+  meas tran closed when v(xdut.xblocks.xctrl.{$leaf})=$&half fall=1 td=$&write0_edge
   if closed > data_closed
     let data_closed = closed
   end
@@ -206,9 +205,9 @@ foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   end
 end
 let enable_closed = 0
-foreach leaf 0 1
+foreach leaf $clock_leaves
   let closed = 1
-  meas tran closed when v(xdut.xblocks.xctrl.clknet_1_{$leaf}__leaf_clk)=$&half rise=1 td=$&read15_edge
+  meas tran closed when v(xdut.xblocks.xctrl.{$leaf})=$&half rise=1 td=$&read15_edge
   if closed > enable_closed
     let enable_closed = closed
   end
