@@ -1,9 +1,11 @@
 # ------------------------------------------------------------------------------
 # reset.tcl   Icarus reset test of the control logic
 # ------------------------------------------------------------------------------
-# Usage: tclsh benches/reset.tcl [-rtl FILE] [-netlist FILE]
-# Runs in $SIGNOFF_DIR. -rtl and -netlist replace the control logic's source
-# and its gate-level netlist (build/synth/cahrow_ctrl.v, made by make views).
+# Usage: tclsh benches/reset.tcl [-rtl FILE] [-netlist FILE] [-routed FILE]
+# Runs in $SIGNOFF_DIR. -rtl, -netlist and -routed replace the control logic's
+# source, its gate-level netlist from Yosys (build/synth/cahrow_ctrl.v) and
+# the flow's routed netlist (6_final.v under build/flow), all made by make
+# views.
 
 source [file join [file dirname [file normalize [info script]]] icarus.tcl]
 
@@ -13,13 +15,13 @@ namespace eval reset {}
 # Gate-level netlist
 # ==============================================================================
 # The netlist's module is renamed so that it can sit beside the RTL.
-proc reset::rename_netlist {netlist copy} {
+proc reset::rename_netlist {netlist copy name} {
     if {[catch {open $netlist r} channel]} {
         error "cannot read the netlist $netlist, run make views"
     }
     set text [read $channel]
     close $channel
-    set count [regsub -line {^module cahrow_ctrl\s*\(} $text {module cahrow_ctrl_netlist(} text]
+    set count [regsub -line {^module cahrow_ctrl\s*\(} $text "module $name (" text]
     if {$count != 1} {
         error "$netlist holds $count modules cahrow_ctrl, expected 1"
     }
@@ -57,27 +59,33 @@ proc reset::figures {text} {
 # ==============================================================================
 # The figures are printed first, and any unknown output then fails the run.
 proc reset::main {arguments} {
+    set usage "usage: tclsh benches/reset.tcl \[-rtl FILE\] \[-netlist FILE\] \[-routed FILE\]"
     set rtl     [file join $::icarus::root rtl cahrow_ctrl.sv]
     set netlist [file join $::icarus::root build synth cahrow_ctrl.v]
+    set routed  [file join $::icarus::root build flow results ihp-sg13g2 cahrow_ctrl base 6_final.v]
+    if {[llength $arguments] % 2} {
+        error $usage
+    }
     foreach {option value} $arguments {
         switch -- $option {
             -rtl     { set rtl [file normalize $value] }
             -netlist { set netlist [file normalize $value] }
-            default  { error "usage: tclsh benches/reset.tcl \[-rtl FILE\] \[-netlist FILE\]" }
+            -routed  { set routed [file normalize $value] }
+            default  { error $usage }
         }
-    }
-    if {[llength $arguments] % 2} {
-        error "usage: tclsh benches/reset.tcl \[-rtl FILE\] \[-netlist FILE\]"
     }
 
     set folder [icarus::run_folder]
-    set copy [file join $folder cahrow_ctrl_netlist.v]
-    rename_netlist $netlist $copy
+    set netlist_copy [file join $folder cahrow_ctrl_netlist.v]
+    set routed_copy [file join $folder cahrow_ctrl_routed.v]
+    rename_netlist $netlist $netlist_copy cahrow_ctrl_netlist
+    rename_netlist $routed $routed_copy cahrow_ctrl_routed
     set sources [list \
         [file join $::icarus::root benches reset_tb.sv] \
         [file join $::icarus::root rtl cahrow_model.sv] \
         $rtl \
-        $copy \
+        $netlist_copy \
+        $routed_copy \
         {*}[icarus::cell_models]]
     set text [icarus::simulate $folder reset_tb $sources]
 

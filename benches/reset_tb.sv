@@ -26,11 +26,11 @@ module reset_tb;
     // ==========================================================================
     cahrow_model macro (.*);
 
-    logic [3:0]  rtl_a_q, gate_a_q;
-    logic        rtl_rd_q, gate_rd_q;
-    logic        rtl_wr_q, gate_wr_q;
-    logic        rtl_wr_l, gate_wr_l;
-    logic [15:0] rtl_d_l, gate_d_l;
+    logic [3:0]  rtl_a_q, gate_a_q, routed_a_q;
+    logic        rtl_rd_q, gate_rd_q, routed_rd_q;
+    logic        rtl_wr_q, gate_wr_q, routed_wr_q;
+    logic        rtl_wr_l, gate_wr_l, routed_wr_l;
+    logic [15:0] rtl_d_l, gate_d_l, routed_d_l;
 
     cahrow_ctrl rtl (
         .CLK   (CLK),
@@ -60,13 +60,28 @@ module reset_tb;
         .d_l   (gate_d_l)
     );
 
+    cahrow_ctrl_routed routed (
+        .CLK   (CLK),
+        .RST_N (RST_N),
+        .CE    (CE),
+        .WE    (WE),
+        .A     (A),
+        .D     (D),
+        .a_q   (routed_a_q),
+        .rd_q  (routed_rd_q),
+        .wr_q  (routed_wr_q),
+        .wr_l  (routed_wr_l),
+        .d_l   (routed_d_l)
+    );
+
     // ==========================================================================
     // Unknown bits
     // ==========================================================================
     // A bit counts once, when it is unknown or floating in any sample.
-    logic [15:0]          q_unknown    = '0;
-    logic [CTRL_BITS-1:0] rtl_unknown  = '0;
-    logic [CTRL_BITS-1:0] gate_unknown = '0;
+    logic [15:0]          q_unknown      = '0;
+    logic [CTRL_BITS-1:0] rtl_unknown    = '0;
+    logic [CTRL_BITS-1:0] gate_unknown   = '0;
+    logic [CTRL_BITS-1:0] routed_unknown = '0;
 
     function automatic logic [CTRL_BITS-1:0] unknown_bits(input logic [CTRL_BITS-1:0] value);
         for (int bit_index = 0; bit_index < CTRL_BITS; bit_index++)
@@ -85,9 +100,10 @@ module reset_tb;
     endfunction
 
     task automatic sample();
-        q_unknown    |= unknown_bits(Q);
-        rtl_unknown  |= unknown_bits({rtl_a_q, rtl_rd_q, rtl_wr_q, rtl_wr_l, rtl_d_l});
-        gate_unknown |= unknown_bits({gate_a_q, gate_rd_q, gate_wr_q, gate_wr_l, gate_d_l});
+        q_unknown      |= unknown_bits(Q);
+        rtl_unknown    |= unknown_bits({rtl_a_q, rtl_rd_q, rtl_wr_q, rtl_wr_l, rtl_d_l});
+        gate_unknown   |= unknown_bits({gate_a_q, gate_rd_q, gate_wr_q, gate_wr_l, gate_d_l});
+        routed_unknown |= unknown_bits({routed_a_q, routed_rd_q, routed_wr_q, routed_wr_l, routed_d_l});
     endtask
 
     // ==========================================================================
@@ -152,11 +168,14 @@ module reset_tb;
                 $display("reset_tb: unknown rtl.%s", ctrl_name(bit_index));
             if (gate_unknown[bit_index])
                 $display("reset_tb: unknown gates.%s", ctrl_name(bit_index));
+            if (routed_unknown[bit_index])
+                $display("reset_tb: unknown routed.%s", ctrl_name(bit_index));
         end
 
-        unknown = $countones(q_unknown) + $countones(rtl_unknown) + $countones(gate_unknown);
+        unknown = $countones(q_unknown) + $countones(rtl_unknown) + $countones(gate_unknown)
+                + $countones(routed_unknown);
         $display("reset_tb: outputs_checked %0d unknown_outputs %0d",
-                 16 + 2 * CTRL_BITS, unknown);
+                 16 + 3 * CTRL_BITS, unknown);
         $finish;
     end
 

@@ -8,6 +8,7 @@ namespace import ::tcltest::*
 set root    [file dirname [file dirname [file normalize [info script]]]]
 set build   [file join $root build tests reset]
 set netlist [file join $root build synth cahrow_ctrl.v]
+set routed  [file join $root build flow results ihp-sg13g2 cahrow_ctrl base 6_final.v]
 file mkdir $build
 source [file join $root benches reset.tcl]
 
@@ -51,6 +52,20 @@ proc netlist_without_reset {} {
         error "the 16 reset pins of d_l were not found in the netlist"
     }
     set copy [file join $build cahrow_ctrl_no_reset.v]
+    write_text $copy $text
+    return $copy
+}
+
+# The flow buffers the reset of the data latches, so its pins are tied high
+# whatever net they are on.
+proc routed_without_reset {} {
+    global build routed
+    set text [read_text $routed]
+    set pattern {(\\d_l\[\d+\]_latch\s*\([^;]*?\.RESET_B\()[^)]+\)}
+    if {[regsub -all $pattern $text {\11'b1)} text] != 16} {
+        error "the 16 reset pins of d_l were not found in the routed netlist"
+    }
+    set copy [file join $build cahrow_ctrl_routed_no_reset.v]
     write_text $copy $text
     return $copy
 }
@@ -101,14 +116,24 @@ test reset-9 {a missing netlist fails} -body {
     bench -netlist [file join $build absent.v]
 } -returnCodes error -match glob -result {*cannot read the netlist*}
 
+test reset-9.1 {a missing routed netlist fails} -body {
+    bench -routed [file join $build absent.v]
+} -returnCodes error -match glob -result {*cannot read the netlist*absent.v*}
+
+test reset-9.2 {a routed netlist without the control module fails} -body {
+    set empty [file join $build empty.v]
+    write_text $empty "module other (input A);\nendmodule\n"
+    bench -routed $empty
+} -returnCodes error -match glob -result {*holds 0 modules cahrow_ctrl*}
+
 # ==============================================================================
 # Runs
 # ==============================================================================
-# The RTL, the netlist and the model give 23 + 23 + 16 output bits.
+# The RTL, the two netlists and the model give 23 + 23 + 23 + 16 output bits.
 
 test reset-10 {the project's logic leaves no output unknown} {
     bench
-} "unknown_outputs = 0\noutputs_checked = 62"
+} "unknown_outputs = 0\noutputs_checked = 85"
 
 test reset-11 {RTL data latches without reset leave 16 bits unknown} -body {
     bench -rtl [rtl_without_reset]
@@ -117,5 +142,9 @@ test reset-11 {RTL data latches without reset leave 16 bits unknown} -body {
 test reset-12 {netlist data latches without reset leave 16 bits unknown} -body {
     bench -netlist [netlist_without_reset]
 } -returnCodes error -match glob -result "unknown_outputs = 16\n*gates.d_l\\\[0\\\]*"
+
+test reset-13 {routed data latches without reset leave 16 bits unknown} -body {
+    bench -routed [routed_without_reset]
+} -returnCodes error -match glob -result "unknown_outputs = 16\n*routed.d_l\\\[7\\\]*"
 
 cleanupTests
