@@ -221,7 +221,9 @@ proc model::read_access {times} {
 # ==============================================================================
 
 # Runs benches/model_tb.sv with the given model parameters (a dict of
-# parameter names and values) and returns {rise fall} in ns, RWL 50% to Q.
+# parameter names and values). Returns {rise R fall F} in ns, RWL 50% to Q,
+# or {unfinished P} for a read that had not reached Q when its phase ended
+# P ns after RWL.
 proc model::access {folder parameters} {
     variable root
     set lines {}
@@ -243,14 +245,34 @@ proc model::access {folder parameters} {
     if {[regexp -line {^model_tb: FAIL.*$} $output failure]} {
         error $failure
     }
+    if {[regexp -line {^model_unfinished_ns = (\S+)$} $output -> value]} {
+        return [dict create unfinished [positive model_unfinished_ns $value]]
+    }
     set times {}
-    foreach name {model_rise_ns model_fall_ns} {
+    foreach {name key} {model_rise_ns rise model_fall_ns fall} {
         if {![regexp -line "^$name = (\\S+)\$" $output -> value] || ![string is double -strict $value]} {
             error "the model testbench printed no $name"
         }
-        lappend times $value
+        dict set times $key $value
     }
     return $times
+}
+
+# Error of the model's access against the transistor access, in %. A read
+# that the model never completes has an access longer than its phase, so the
+# error is at least that of the phase, and the figure is that lower bound.
+# Returns {error_pct E bound 0|1}.
+proc model::error_pct {transistor model} {
+    positive "transistor access" $transistor
+    if {[dict exists $model unfinished]} {
+        set phase [dict get $model unfinished]
+        if {!($phase > $transistor)} {
+            error "the model's read did not complete within $phase ns, and the transistor read took $transistor ns, so the error has no bound"
+        }
+        return [dict create error_pct [expr {100.0 * ($phase - $transistor) / $transistor}] bound 1]
+    }
+    set access [positive "model access" [expr {max([dict get $model rise], [dict get $model fall])}]]
+    return [dict create error_pct [expr {100.0 * abs($access - $transistor) / $transistor}] bound 0]
 }
 
 # ==============================================================================
@@ -307,8 +329,8 @@ proc model::main {} {
     set c_rep [figure c_rep_ff [expr {1e15 * [dict get $views c_wire] + $c_device}]]
     figure c_rbl_column [dict get $views data_column]
     set c_rbl [figure c_rbl_ff [expr {1e15 * [dict get $views c_data_wire] + $c_data_device}]]
-    # A keeper stronger than the read stops the model later, after the
-    # transistor read has been printed.
+    # A keeper at or above the read current leaves the model's read without
+    # an end, and its error is then a lower bound (model::error_pct).
     set i_net [expr {$i_read + $i_leak - $i_keeper}]
     if {$i_net > 0} {
         figure t_rbl_ns [expr {$c_rep * ($vdd - $v_trip) / $i_net}]
@@ -358,11 +380,17 @@ proc model::main {} {
         T_SENSE_S   $t_sense \
         T_LE_S      $t_le \
         T_OUT_S     $t_out]
-    lassign [access $folder $parameters] model_rise model_fall
-    figure t_model_rise_ns $model_rise
-    figure t_model_fall_ns $model_fall
-    set t_model [figure t_model_ns [positive t_model_ns [expr {max($model_rise, $model_fall)}]]]
-    figure error_pct [expr {100.0 * abs($t_model - $t_transistor) / $t_transistor}]
+    set model [access $folder $parameters]
+    set error [error_pct $t_transistor $model]
+    if {[dict get $error bound]} {
+        puts "model.tcl: the model's read never reaches Q, so its access is longer than its phase and error_pct is a lower bound"
+        figure t_model_phase_ns [dict get $model unfinished]
+    } else {
+        figure t_model_rise_ns [dict get $model rise]
+        figure t_model_fall_ns [dict get $model fall]
+        figure t_model_ns [expr {max([dict get $model rise], [dict get $model fall])}]
+    }
+    figure error_pct [dict get $error error_pct]
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

@@ -50,8 +50,9 @@ module model_tb #(
     // ==========================================================================
     // Each bit keeps the time of its last change after RWL rises, so a Q that
     // falls and rises again is timed by its rise.
-    logic        timing = 1'b0;
-    realtime     rwl_at = -1.0;
+    logic        timing   = 1'b0;
+    realtime     rwl_at   = -1.0;
+    realtime     ended_at = -1.0;
     realtime     changed_at [16];
     logic [15:0] last;
 
@@ -62,6 +63,11 @@ module model_tb #(
     always @(posedge macro.rwl)
         if (timing)
             rwl_at = $realtime;
+
+    // End of the timed read's phase, for a read that never reaches Q
+    always @(negedge macro.rden)
+        if (rwl_at >= 0.0 && ended_at < 0.0)
+            ended_at = $realtime;
 
     always @(Q) begin
         if (timing && rwl_at >= 0.0)
@@ -90,7 +96,9 @@ module model_tb #(
     // Sequence
     // ==========================================================================
     // Q holds 0x00FF from word 0 when word 15 (0xFF00) is read, so eight bits
-    // fall and eight rise.
+    // fall and eight rise. A read that has not reached Q when its phase ends
+    // leaves Q unknown, and only the length of that phase is printed, as a
+    // lower bound of the access.
     initial begin : steps
         realtime rise;
         realtime fall;
@@ -109,6 +117,7 @@ module model_tb #(
         CE = 1'b0;
         @(posedge CLK);
         timing = 1'b0;
+        #1;
 
         complete = (rwl_at >= 0.0) && (Q === 16'hff00);
         rise = -1.0;
@@ -122,7 +131,9 @@ module model_tb #(
                 rise = (changed_at[bit_index] > rise) ? changed_at[bit_index] : rise;
         end
 
-        if (!complete)
+        if (rwl_at >= 0.0 && ended_at > rwl_at && Q === 16'hxxxx)
+            $display("model_unfinished_ns = %.4f", ended_at - rwl_at);
+        else if (!complete)
             $display("model_tb: FAIL Q %h after the read of word 15, expected ff00 with every bit moved", Q);
         else begin
             $display("model_rise_ns = %.4f", rise - rwl_at);

@@ -38,10 +38,16 @@ module cahrow_model #(
     // that falls follows it. A Q that rises also waits for its own column,
     // which the data RBL times, and a data column slower than the replica
     // lets Q fall when the latch opens and rise when its SO arrives.
+    //
+    // A keeper at or above the read and leakage currents holds the RBLs above
+    // the trip, so the read never completes. The latches then stay closed,
+    // and Q turns unknown when the read enable falls at the end of the phase,
+    // as for any read that has not reached Q by then.
 
     localparam real I_NET_A    = I_READ_A + I_LEAK_A - I_KEEPER_A;
-    localparam real T_REP_S    = C_REP_F * (VDD_V - V_TRIP_V) / I_NET_A;
-    localparam real T_RBL_S    = C_RBL_F * (VDD_V - V_TRIP_V) / I_NET_A;
+    localparam bit  NO_TRIP    = I_NET_A <= 0.0;
+    localparam real T_REP_S    = NO_TRIP ? 0.0 : C_REP_F * (VDD_V - V_TRIP_V) / I_NET_A;
+    localparam real T_RBL_S    = NO_TRIP ? 0.0 : C_RBL_F * (VDD_V - V_TRIP_V) / I_NET_A;
     localparam real T_LATCH_S  = T_WL_S + T_REP_S + T_SENSE_S + T_LE_S;
     localparam real T_DATA_S   = T_WL_S + T_RBL_S + T_SENSE_S;
     localparam bit  DATA_LATE  = T_DATA_S > T_LATCH_S;
@@ -49,11 +55,6 @@ module cahrow_model #(
     localparam real T_FALL_NS  = (T_LATCH_S + T_OUT_S) * 1e9;
     localparam real T_RISE_NS  = ((DATA_LATE ? T_DATA_S : T_LATCH_S) + T_OUT_S) * 1e9;
     localparam real T_RWL_NS   = T_CLK_RWL_S * 1e9;
-
-    initial
-        if (I_NET_A <= 0.0)
-            $fatal(1, "cahrow_model: the keeper current %g A is not below the read and leakage currents %g A",
-                   I_KEEPER_A, I_READ_A + I_LEAK_A);
 
     // ==========================================================================
     // Registers and latches
@@ -133,19 +134,24 @@ module cahrow_model #(
         #(T_RWL_NS);
         if (id == read_id)
             rwl = 1'b1;
-        #(T_FALL_NS);
-        if (id == read_id) begin
-            Q <= DATA_LATE ? '0 : word;
-            pending = DATA_LATE;
-        end
-        #(T_RISE_NS - T_FALL_NS);
-        if (id == read_id && DATA_LATE) begin
-            pending = 1'b0;
-            Q <= word;
+        if (!NO_TRIP) begin
+            #(T_FALL_NS);
+            if (id == read_id) begin
+                Q <= DATA_LATE ? '0 : word;
+                pending = DATA_LATE;
+            end
+            #(T_RISE_NS - T_FALL_NS);
+            if (id == read_id && DATA_LATE) begin
+                pending = 1'b0;
+                Q <= word;
+            end
         end
     end
 
+    // A read still waiting on its delays is ended here, so that it cannot
+    // hold the read process past the next rising read enable.
     always @(negedge rden) begin
+        disable read;
         rwl = 1'b0;
         if (pending && RST_N) begin
             read_id = read_id + 1;

@@ -43,8 +43,11 @@ proc access {name expected args} {
     set folder [file join $build $name]
     file mkdir $folder
     set times [model::access $folder [parameters {*}$args]]
-    foreach time $times wanted $expected {
-        if {abs($time - $wanted) > 0.002} {
+    if {[dict keys $times] ne [dict keys $expected]} {
+        return "got $times, expected $expected"
+    }
+    dict for {key wanted} $expected {
+        if {abs([dict get $times $key] - $wanted) > 0.002} {
             return "got $times, expected $expected"
         }
     }
@@ -52,22 +55,56 @@ proc access {name expected args} {
 }
 
 test model-1 {both edges follow the replica, whose RBL is the larger} {
-    access replica {1.3357 1.3357}
+    access replica {rise 1.3357 fall 1.3357}
 } ok
 
 test model-2 {a data RBL larger than the replica's delays only the rising Q} {
     # 60 fF trips 1.0714 ns after RWL, and SO passes the open latch 0.4 ns later
-    access data_late {1.7714 1.3357} C_RBL_F 60e-15
+    access data_late {rise 1.7714 fall 1.3357} C_RBL_F 60e-15
 } ok
 
 test model-3 {another replica load and leakage} {
     # 40 fF with leakage 2 uA: 20 uA net, 1 ns to the trip
-    access small_leak {1.8 1.8} C_REP_F 40e-15 I_LEAK_A 2e-6
+    access small_leak {rise 1.8 fall 1.8} C_REP_F 40e-15 I_LEAK_A 2e-6
 } ok
 
-test model-4 {a keeper stronger than the read stops the model} -body {
-    access keeper_strong {0 0} I_KEEPER_A 40e-6
-} -returnCodes error -match glob -result {*keeper current*}
+# ==============================================================================
+# A read that never completes
+# ==============================================================================
+# The bench clock is 20 ns and RWL rises 0.5 ns after the falling edge, so
+# the read's phase ends 9.5 ns after RWL.
+
+test model-4 {a keeper stronger than the read leaves Q unknown at the end of the phase} {
+    access keeper_strong {unfinished 9.5} I_KEEPER_A 40e-6
+} ok
+
+test model-4.1 {a keeper equal to the read and leakage currents never trips the replica} {
+    access keeper_equal {unfinished 9.5} I_KEEPER_A 30e-6
+} ok
+
+test model-4.2 {a read slower than its phase is unfinished too} {
+    # 0.1 uA net current takes 150 ns to the trip
+    access keeper_near {unfinished 9.5} I_KEEPER_A 29.9e-6
+} ok
+
+test model-4.3 {the error of a finished read takes the later edge, in both orders} {
+    lmap model {{rise 4.4 fall 4.0} {rise 4.0 fall 4.4} {rise 3.9 fall 3.8}} {
+        format %.3f [dict get [model::error_pct 4.2 $model] error_pct]
+    }
+} {4.762 4.762 7.143}
+
+test model-4.4 {an unfinished read gives the error of its phase as a lower bound} {
+    set error [model::error_pct 4.2 {unfinished 9.5}]
+    list [format %.2f [dict get $error error_pct]] [dict get $error bound]
+} {126.19 1}
+
+test model-4.5 {an unfinished read with a phase shorter than the transistor access fails} -body {
+    model::error_pct 4.2 {unfinished 3.0}
+} -returnCodes error -match glob -result {*has no bound*}
+
+test model-4.6 {a transistor access that is not positive fails} -body {
+    model::error_pct 0 {rise 4.0 fall 4.4}
+} -returnCodes error -match glob -result {*transistor access is 0*}
 
 # ==============================================================================
 # Wire capacitance
