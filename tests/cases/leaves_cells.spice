@@ -7,5 +7,5 @@
 .ends
 .subckt sg13g2_buf_2 X A VDD VSS
 .ends
-.subckt sg13g2_lgcp_1 GCLK GATE CLK VDD VSS
+.subckt sg13g2_lgcp_1 GCLK CLK GATE VDD VSS
 .ends
