@@ -18,7 +18,7 @@ GENERATED := $(NETLISTS) spice/cahrow_core.spice spice/cahrow_ctrl.spice $(STIMU
 REBUILT   := build/rebuilt
 
 .PHONY: all views test check signoff rebuilt sizing clean
-.PHONY: crossings setup-hold plots
+.PHONY: crossings setup-hold plots cap-corner
 .PHONY: layout layout-rules layout-picture
 
 # ==============================================================================
@@ -126,6 +126,19 @@ crossings:
 	done
 	signoff sim signoff/cahrow.toml read --corner ss --at vdd=0.9 --at temp=27 \
 	    --out build/crossings/read_ss_0v9_27 -j 1
+
+# The read bench with the extracted core's capacitors scaled by the kit's
+# wire-load factor, 1.1 at ss, 0.9 V, -40 C and 0.9 at ff, 1.32 V, -40 C, and
+# the read bench itself at the same points (four runs of about 5 minutes)
+cap-corner:
+	signoff sim signoff/cahrow.toml read_cap --corner ss --at vdd=0.9 --at temp=-40 \
+	    --out build/cap_corner/read_cap_ss_0v9_-40 -j 1
+	signoff sim signoff/cahrow.toml read_cap --corner ff --at vdd=1.32 --at temp=-40 \
+	    --out build/cap_corner/read_cap_ff_1v32_-40 -j 1
+	signoff sim signoff/cahrow.toml read --corner ss --at vdd=0.9 --at temp=-40 \
+	    --out build/cap_corner/read_ss_0v9_-40 -j 1
+	signoff sim signoff/cahrow.toml read --corner ff --at vdd=1.32 --at temp=-40 \
+	    --out build/cap_corner/read_ff_1v32_-40 -j 1
 
 # Input setup and hold at ss, 0.9 V, -40 C on transistors, one run for each
 # input group and check (make -j 10 setup-hold)

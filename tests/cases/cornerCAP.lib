@@ -1,0 +1,23 @@
+* Sections of the kit's cornerCAP.lib that set the wire-load factor
+.LIB cap_typ
+.param cap_carea = 1.5E-15
+.param cap_cpara  = 1.0
+.ENDL cap_typ
+
+.LIB cap_bcs
+.param cap_carea = 0.9*1.5E-15
+.param cap_cpara  = 0.9
+.ENDL cap_bcs
+
+.LIB cap_wcs
+.param cap_carea = 1.1*1.5E-15
+.param cap_cpara  = 1.1
+.ENDL cap_wcs
+
+.LIB cap_garbled
+.param cap_cpara  = 1.1x
+.ENDL cap_garbled
+
+.LIB cap_none
+.param cap_carea = 1.5E-15
+.ENDL cap_none
