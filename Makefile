@@ -18,7 +18,7 @@ GENERATED := $(NETLISTS) spice/cahrow_core.spice spice/cahrow_ctrl.spice $(STIMU
 REBUILT   := build/rebuilt
 
 .PHONY: all views test check signoff rebuilt sizing clean
-.PHONY: crossings setup-hold plots cap-corner
+.PHONY: crossings setup-hold plots cap-corner standby
 .PHONY: layout layout-rules layout-picture
 
 # ==============================================================================
@@ -139,6 +139,14 @@ cap-corner:
 	    --out build/cap_corner/read_ss_0v9_-40 -j 1
 	signoff sim signoff/cahrow.toml read --corner ff --at vdd=1.32 --at temp=-40 \
 	    --out build/cap_corner/read_ff_1v32_-40 -j 1
+
+# Standby current of the whole macro and of each block, at ff, 1.2 V, 85 C
+# and at tt, 1.2 V, 27 C
+standby:
+	signoff sim signoff/cahrow.toml standby --corner ff --at vdd=1.2 --at temp=85 \
+	    --out build/standby/ff_1v2_85 -j 1
+	signoff sim signoff/cahrow.toml standby --corner tt --at vdd=1.2 --at temp=27 \
+	    --out build/standby/tt_1v2_27 -j 1
 
 # Input setup and hold at ss, 0.9 V, -40 C on transistors, one run for each
 # input group and check (make -j 10 setup-hold)
