@@ -87,11 +87,13 @@ The make targets are listed in the following table, with their time on this mach
 | Command | Action | Time on 8 cores |
 |---|---|---|
 | `make` | builds every view (leaf netlists, core netlist, control logic through the flow, stimuli, layout) and runs the pattern bench at the typical corner | about 20 minutes: the views about 2 minutes, then the typical pattern (1,067 s of analysis in the CI run below); not timed as one run |
-| `make check` | runs the tests, checks that the committed generated files equal fresh ones, checks LU.b and wide-metal spacing on the core's GDS, and runs `signoff run` on every configuration in signoff/ | 47 minutes (the CI run of 14:53, which is `make check` after the package install) |
+| `make check` | runs the tests, builds fresh copies of the generated files under build/rebuilt (which the sign-off's rebuilt check compares with the committed ones), checks LU.b and wide-metal spacing on the core's GDS, and runs `signoff run` on every configuration in signoff/ | 47 minutes (the CI run of 14:53, which is `make check` after the package install, before the fresh copies replaced a second build of the views) |
 | `make layout` | draws the core into build/layout/cahrow_core.gds | under 1 minute |
 | `make setup-hold` | measures input setup and hold at ss, 0.9 V, -40 C on transistors (ten runs, `make -j 10` runs them together) | about 12 minutes a run, 25 minutes with four at once |
 | `make plots` | runs the read bench at ss, -40 C at five supplies and the hold butterfly, and draws the datasheet's plots | about 10 minutes |
 | `make crossings` | runs the crossing runs outside CI (the pattern at 1.32 V at ff, sf and fs, cold and hot, and the read bench at ss, 0.9 V, 27 C) | not timed |
+| `make cap-corner` | runs the read bench with the extracted core's capacitors scaled by the kit's wire-load factor (bench read_cap, 1.1 at ss, 0.9 V, -40 C and 0.9 at ff, 1.32 V, -40 C), and the read bench at the same points | four runs of about 5 minutes |
+| `make standby` | measures the standby current of the whole macro and of each block at ff, 1.2 V, 85 C and at tt, 1.2 V, 27 C (bench standby) | two runs, not yet timed |
 
 `make` prints which run it starts, because the pattern bench prints nothing until it ends. The datasheet is doc/datasheet.rst.
 
