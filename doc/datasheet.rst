@@ -22,7 +22,8 @@ sags to 0.9 V.
 - output latches opened by a replica column, so a Q that reads the same value
   twice does not glitch
 - supply 0.9 to 1.32 V, temperature -40 to 85 C, no trim
-- standby current of the array 0.49 uA at ff, 1.2 V, 85 C
+- standby current of the array 0.49 uA, and of the whole macro 2.08 uA, at
+  ff, 1.2 V, 85 C
 - read energy 1.93 pJ for the worst single read at tt, 1.2 V
 - core of 84.6 um by 57.7 um, drawn under the PDK's logic rules
 
@@ -232,6 +233,12 @@ Every figure is taken at 0.9 V on the extracted core, with the routed control
 logic, and is at most 6 ns. The real-number model gives the same access
 within 4 to 6.3% at each of these points (model_agreement).
 
+The extraction gives the same wiring at every corner. With each extracted
+capacitor scaled by 1.1, as the PDK's wire load is at the slow corner, the
+access at ss, 0.9 V, -40 C is 4.33 ns (Q rising) and 4.25 ns (Q falling).
+With the wiring scaled by 0.9 at ff, 1.32 V, -40 C, the race margins are
+215, 248 and 139 ps, against 50 ps.
+
 Read access against supply at the slow corner and -40 C is plotted below.
 
 .. image:: cahrow_access.png
@@ -311,6 +318,26 @@ The supply, current and energy figures are given in the following table.
      - ff, 1.2 V, 85 C
      - 0.437 uA
      - extracted core
+   * - standby current of the whole macro, periphery included, all cells
+       holding 0
+     - ff, 1.2 V, 85 C
+     - 2.08 uA
+     - extracted core
+   * - of which control logic, phase block, decoder, core, write drivers,
+       output latches
+     - ff, 1.2 V, 85 C
+     - 0.96, 0.05, 0.47, 0.30, 0.17, 0.12 uA
+     - extracted core
+   * - standby current of the whole macro, periphery included, all cells
+       holding 0
+     - tt, 1.2 V, 27 C
+     - 43 nA
+     - extracted core
+   * - of which control logic, phase block, decoder, core, write drivers,
+       output latches
+     - tt, 1.2 V, 27 C
+     - 20.5, 1.0, 9.6, 8.0, 2.3, 1.8 nA
+     - extracted core
    * - read energy, worst single read (0xFFFF after 0x0000 at another
        address)
      - tt, 1.2 V, 27 C
@@ -328,7 +355,11 @@ The supply, current and energy figures are given in the following table.
 The energies are integrated over all supplies from the falling edge that
 starts the cycle to the next falling edge, with 10 fF on each Q. The standby
 current is taken after a write and one idle cycle with CLK stopped low. The
-periphery's own standby current is not measured.
+array's figure is the worst of its write bitlines floating, at 0 V and at
+VDD. The whole macro's figure is taken with the write bitlines balanced and
+floating, as the write drivers leave them, from 1.5 to 2 us after CLK
+stopped. Each block's share is the current of its own supply. The control
+logic carries nearly half of the macro's standby current.
 
 7 Margins
 =========
@@ -522,6 +553,14 @@ The figures of this datasheet come from the runs in the following table.
      - size of the routed control logic
    * - ``make layout`` and ``make layout-picture``
      - core size and picture
+   * - ``signoff sim`` runs of benches read_cap and read of 2026-12-25 at ss,
+       0.9 V, -40 C and ff, 1.32 V, -40 C, with the command lines of
+       ``make cap-corner`` (build/runs/read_cap_* and build/runs/read_*)
+     - access and race margins with the wiring scaled to the corner
+   * - ``signoff sim`` runs of bench standby of 2026-12-25 at ff, 1.2 V,
+       85 C and tt, 1.2 V, 27 C, with the command lines of ``make standby``
+       (build/runs/standby_*)
+     - standby current of the whole macro and of each block
 
 The statistics of section 7 were read from the run logs of each sample of
 that CI run. Every figure from the schematic says so, and every other one

@@ -436,3 +436,99 @@ release in a low phase or near either clock edge, a pulse shorter than a
 gate delay, the new reset input in normal operation (RST_N high, so it
 cannot glitch), the reset test with the clock running, the timing of the
 d_l reset against its gate, and standby entry.
+
+6 Review at the signed-off core
+===============================
+
+The landed design was read as netlists, testbenches, layout picture,
+datasheet and CI logs, CI was run on a fresh clone (both configurations
+passed, in 47 minutes and 310 CPU minutes), and the leakage testbench was run
+again with the PDK's mismatch models. The findings are given in the
+following table. The covers of M1, M2 and M5 name parts that are built
+apart from the others, and their figures are still to be recorded.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - M1
+     - Standby leakage keeps 1.2% of margin (0.494 uA at ff, 1.2 V, 85 C,
+       write bitlines at VDD), and with mos_ff_mismatch seeds 1 to 4 give
+       0.529 to 0.543 uA against 0.5 uA. The core's VSS carries 0.127 uA in
+       every state, 0.124 uA of it in the 72 replica load devices and the 17
+       sense inverter PMOS.
+     - high
+     - Replica load devices with no channel path and a sense inverter that
+       leaks less, both still counted, aiming at 0.40 uA.
+     - standby_leakage_mismatch, a project row of 5 mismatch samples, each at
+       most 0.5 uA; standby_leakage; replica_margin and replica_tail for the
+       new load and sense inverter.
+   * - M2
+     - CI cannot end on a 2-core runner: 310 CPU minutes against 200. A time
+       step costs 0.17 to 0.2 s, and the 0.2 ns maximum step forces more than
+       half of the pattern's steps.
+     - high
+     - Fewer steps where nothing switches, shorter reset lead-ins, and the
+       keeper fault aimed at a short row. No cycle, corner, sample or row is
+       removed, no bit changes, read access moves by at most 1% and a race
+       margin by at most 5 ps. The flow and the layout are no longer built a
+       second time in CI (M4).
+     - ci_time, and the CPU table of the README.
+   * - M3
+     - The keeper fault fails keeper_yield in CI, and its effect on the
+       model was run once by hand, where the model stopped with an error,
+       which the sign-off command counts as a crash and no catch.
+     - medium
+     - A read whose keeper current is at or above the read and leakage
+       currents never completes in the model, and Q turns unknown at the end
+       of its phase. The model testbench then gives the error of an access
+       equal to the phase, a lower bound. A second named fault entry,
+       keeper_logic_sized_model, fails model_agreement.
+     - tests/model.test: a keeper above, equal to and just below the read
+       current, and the bound's known answer. On a patched copy the model
+       testbench gave 109.2% at ss, 0.9 V, -40 C against 15% (design notes,
+       section 16.6). The entry was not run through the sign-off command's
+       fault check, which runs every entry or none.
+   * - M4
+     - ``make check`` rebuilt the views in place and compared them with git,
+       which the sign-off command's rebuilt check does, and so built the flow
+       and the layout twice.
+     - low
+     - ``make rebuilt`` writes a fresh copy of every generated view under
+       build/rebuilt, and [[rebuilt]] entries compare them with the committed
+       files, which ``make check`` no longer writes.
+     - ``signoff run --only rebuilt``: 27 of 27 files equal, and a changed
+       committed file fails (design notes, section 16.1).
+   * - M5
+     - The replica load count is typed in the core generator, the layout
+       script and 72 lines of the sense testbench, and nothing ties the
+       testbench to the other two.
+     - low
+     - One count, the testbench's load lines generated from it, and one
+       column fixture for the sense and keeper testbenches.
+     - the [[rebuilt]] entry of the generated load lines; replica_margin and
+       replica_tail.
+   * - M6
+     - The extracted core's capacitors are the same at every corner, while
+       the kit's wire load scales by 1.1 at wcs and 0.9 at bcs, and the
+       pending row stood in with an estimate.
+     - medium
+     - The testbench read_cap runs the read testbench on a copy of the
+       extracted core with each capacitor scaled by the corner's cap_cpara.
+     - ``make cap-corner``: read access 4.33 ns at ss, 0.9 V, -40 C with the
+       wiring scaled by 1.1 (4.21 ns unscaled), race margins of at least
+       139 ps at ff, 1.32 V, -40 C with 0.9 (design notes, section 16.3).
+       extraction_cap_corner stays pending, as the extraction does not
+       follow the corner.
+   * - M7
+     - The datasheet gives the array's standby current only.
+     - low
+     - The testbench standby measures the whole macro and each block after
+       the standby entry of the datasheet.
+     - ``make standby``: 2.08 uA at ff, 1.2 V, 85 C and 43 nA at tt,
+       1.2 V, 27 C, before the repair of M1 (design notes, section 16.4).

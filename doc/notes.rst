@@ -587,8 +587,9 @@ C_rbl in place of C_rep, three of its tests fail each time.
 The keeper fault (tests/faults/keeper_logic_sized.patch) was run once
 against the model testbench at ss, 0.9 V, -40 and 85 C, in a patched copy.
 I_keeper rose from 1.14 to 48.4 uA at -40 C and from 0.80 to 51.3 uA at
-85 C, above the read current (13.8 and 16.2 uA). The model then has no
-access time, stops with an error, and model_agreement fails. The transistor
+85 C, above the read current (13.8 and 16.2 uA). The model then had no
+access time and stopped with an error, and model_agreement failed. The
+model now ends such a read with a failing figure (section 16.6). The transistor
 read stayed at 4.207 and 3.354 ns, because the patch edits the column
 schematic and the layout script draws its own keeper, so the extracted core
 does not see it.
@@ -596,10 +597,9 @@ does not see it.
 Note that the extracted core's capacitors are the same at every capacitance
 corner (rbl_rep 19.97 fF at tt, ss and ff), while the kit's wire-load
 subcircuit scales by 1.1 at wcs. A 10% higher wire capacitance on both read
-bitlines would add about 0.07 ns to the replica discharge at ss, -40 C,
-0.9 V (0.1 times 20 fF over 51 fF of 1.70 ns), which leaves the read access
-near 4.3 ns against 6 ns. This estimate stands in until the extraction
-follows the corner, and the item is listed in signoff/pending.
+bitlines was estimated to add about 0.07 ns to the replica discharge at ss,
+-40 C, 0.9 V (0.1 times 20 fF over 51 fF of 1.70 ns). The read bench on a
+scaled copy of the core has since replaced that estimate (section 16.3).
 
 11 Control logic testbench and reset test
 =========================================
@@ -624,7 +624,8 @@ bit in both phases of the last two reset cycles and of one idle cycle after
 the release: the model's Q, the control RTL and its gate-level netlist from
 Yosys, 62 bits in all. tests/reset.test runs a copy of the RTL without the
 d_l reset and a copy of the netlist with the d_l reset pins tied high, and
-each reports 16 unknown outputs.
+each reports 16 unknown outputs. The test now runs the routed netlist as
+well (section 16.5).
 
 The runs of 2026-12-25 on commit 295599c gave 3,002 checks with no failure
 and 62 outputs checked with none unknown, in about one second each. With
@@ -781,3 +782,203 @@ pattern took 1,069 s at tt, 0.9 V and 1,117 s at ss in the runs that chose
 the step (the routed netlist before the clock-tree repair, with two other
 patterns beside them). The limit of 25 minutes therefore holds only on a
 machine that runs CI alone, and the CI run in the README was made that way.
+
+16 Repairs after the core sign-off
+==================================
+
+The review at the signed-off core (design review, section 6) led to the
+repairs of this section. The runs were made on 2026-12-25 with ``signoff
+sim ... -j 1`` on the commits named with them, each into its own folder
+under build/runs.
+
+16.1 Generated views
+--------------------
+
+``make check`` no longer rebuilds the views in place. ``make rebuilt`` runs
+every generator of GENERATED in the Makefile again with an output under
+build/rebuilt (vectors.tcl on a copy of its cycle list, which also writes
+the expected reads), and the [[rebuilt]] entries of signoff/cahrow.toml
+compare each copy with the committed file. The copy of the routed control
+netlist is written from the same flow run as the committed one, so CI runs
+the flow and draws the layout once each. ``make views`` still writes the
+committed files in place. ``signoff run signoff/cahrow.toml --only
+rebuilt`` passed with 27 of 27 files. With one capacitor of
+spice/cahrow_ctrl.spice changed and a line added to benches/pattern.expect
+it failed on exactly those two files, and with two copies removed it failed
+as well. Both committed files were restored afterwards.
+
+16.2 Clock-tree leaves of the read bench
+----------------------------------------
+
+The write-latch hold race of the read bench named the routed clock-tree
+leaves by hand. benches/clock_leaves.tcl now finds, in the routed netlist,
+the latch that drives each D_L port and the WR_L port, takes the net on its
+enable pin, and writes benches/read_leaves.inc, whose control block sets
+the lists data_leaves and clock_leaves and saves their nodes before the
+deck's own control block runs. The generator stops when a latch is missing
+or when an enable is on a net that is not a leaf of the data_open or the
+CLK tree. The routed netlist gives the four data_open leaves and one CLK
+leaf, clknet_1_0__leaf_CLK. The bench had also taken clknet_1_1__leaf_CLK,
+which clocks registers but no latch.
+
+At ff, 1.32 V, -40 C the bench gave a write hold margin of 139.16 ps before
+(commit 97eceb7, run read_ff_1v32_m40_before) and after the change (commit
+48722e2, run read_ff_1v32_m40_leaves), with every other figure unchanged.
+The CLK leaf that was dropped closed 0.01 ps before the one kept.
+
+16.3 Capacitance corner
+-----------------------
+
+The extraction gives the same capacitors at every corner. The bench
+read_cap (benches/cap_corner.tcl, ``make cap-corner``) therefore writes a
+copy of the extracted core with each of its 10,127 capacitors multiplied by
+cap_cpara, the factor of the kit's wire-load subcircuit in the cornerCAP.lib
+section that the corner loads (1.1 at wcs, 0.9 at bcs), and runs the body of
+benches/read.sp on it. The routed control netlist already scales with the
+corner through the kit's subcircuit. The figures against the read bench at
+the same point are given in the following table (benches/cap_corner.tcl
+of commit 7925651 and the read deck of commit 48722e2, runs
+read_cap_ss_0v9_m40, read_ss_0v9_m40, read_cap_ff_1v32_m40 and
+read_ff_1v32_m40_leaves).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss, 0.9 V, -40 C
+     - ss, core x 1.1
+     - ff, 1.32 V, -40 C
+     - ff, core x 0.9
+   * - core wiring (fF)
+     - 1,655
+     - 1,820
+     - 1,655
+     - 1,489
+   * - t_rise_ns
+     - 4.208
+     - 4.327
+     - 0.698
+     - 0.682
+   * - t_fall_ns
+     - 4.125
+     - 4.247
+     - 0.676
+     - 0.659
+   * - wordline_margin_ps
+     - 1061.1
+     - 1062.5
+     - 214.8
+     - 214.8
+   * - latch_margin_ps
+     - 1324.1
+     - 1380.3
+     - 256.9
+     - 247.5
+   * - write_hold_margin_ps
+     - 674.8
+     - 674.8
+     - 139.2
+     - 139.2
+   * - wwl_peak_mv
+     - 5.11
+     - 5.37
+     - 11.05
+     - 10.40
+
+The scaled wiring adds 0.12 ns to the access at ss, against the 0.07 ns
+that the model's terms had given, and the access stays 1.67 ns inside its
+6 ns. At ff the sense outputs fall 9 ps sooner after the precharge comes
+on, while the output latches close at the same time, so the latch margin
+falls to 248 ps, against 50 ps. The
+row extraction_cap_corner stays in signoff/pending, because the
+extraction itself still does not follow the corner.
+
+16.4 Standby current of the macro
+---------------------------------
+
+The bench standby (benches/standby.sp, ``make standby``) drives
+cahrow_blocks with one supply a block, as the energy bench does, from the
+power-up states of benches/powerup_blocks.ic. It writes 0x0000 to word 0,
+clocks one idle cycle and stops CLK low at 70 ns, so every cell holds 0. The
+run is a transient to 2 us with a 2 ns maximum step, and each current is
+averaged from 1.5 to 2.0 us. The figures are voided if CLK or wr_l is high
+in standby. The results are given in the following table (the deck of
+commit 79a94c5, runs standby_ff_1v2_85 and standby_tt_1v2_27, 157 and 160 s
+of analysis).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply
+     - ff, 1.2 V, 85 C (uA)
+     - tt, 1.2 V, 27 C (nA)
+   * - whole macro
+     - 2.081
+     - 43.3
+   * - control logic
+     - 0.964
+     - 20.5
+   * - phase block
+     - 0.049
+     - 1.0
+   * - decoder
+     - 0.475
+     - 9.6
+   * - core
+     - 0.296
+     - 8.0
+   * - write drivers
+     - 0.174
+     - 2.3
+   * - output latches
+     - 0.123
+     - 1.8
+   * - return on VSSC
+     - 0.253
+     - 5.4
+
+The write bitlines float balanced, at 0.465 V at ff and 0.594 V at tt. The
+total moved by 3.4 nA at ff and by -1.2 nA at tt from the window of 1.0 to
+1.5 us, so the tt figure is settled to about 3%. The control logic carries
+nearly half of the standby current. The leakage bench at ff, 1.2 V, 85 C
+(run leakage_ff_1v2_85) gave 0.494 uA for the array with its bitlines held
+at VDD and 0.388 uA for the all-0 core with balanced bitlines. These
+figures were taken before the array's leakage repair of design review M1
+and must be taken again after it.
+
+16.5 Reset test on the routed netlist
+-------------------------------------
+
+The reset test also runs the flow's routed netlist (6_final.v under
+build/flow), renamed to cahrow_ctrl_routed, beside the RTL and the Yosys
+netlist, so it checks 85 outputs. tests/reset.test ties the 16 reset pins
+of the d_l latches high in a copy of the routed netlist, whatever buffered
+net they are on, and the test then reports 16 unknown outputs of the routed
+netlist. The bench gave 85 outputs checked and none unknown (the test of
+commit 820c69c, run reset).
+
+16.6 Keeper fault against the model
+-----------------------------------
+
+The model stopped with an error when the keeper current was at or above the
+read and leakage currents, which the sign-off command would count as a
+crash. In that case the model's replica now never trips, the latches stay
+closed, and Q turns unknown when the read enable falls, as for any read
+that has not reached Q by the end of its phase. The model testbench then
+prints the length of that phase from RWL, and benches/model.tcl gives as
+error_pct the error of an access equal to it. The model's access is longer
+than the phase, so the figure is a lower bound. It would fall below the
+row's 15% only for a transistor access above 87% of the phase, and a phase
+shorter than the transistor access stops the bench. A read process still
+waiting on its delays is now ended when the read enable falls, because it
+had held off the next read.
+
+At ss, 0.9 V, -40 C the model bench gave 5.25% on the product (commit
+1c4ac5b, run model_ss_0v9_m40), as in section 10. On a copy with
+tests/faults/keeper_logic_sized.patch applied, I_keeper was 48.4 uA against
+an I_read of 13.8 uA, the phase was 8.80 ns against a transistor access of
+4.207 ns, and error_pct was 109.2%, so model_agreement fails (run
+model_keeper_fault_ss_0v9_m40). The fault has a second named entry,
+keeper_logic_sized_model, which fails spec:model_agreement. The sign-off
+command's fault check was not run for it, because ``--only`` takes the
+check faults as a whole and no single entry.

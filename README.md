@@ -93,7 +93,7 @@ The make targets are listed in the following table, with their time on this mach
 | `make plots` | runs the read bench at ss, -40 C at five supplies and the hold butterfly, and draws the datasheet's plots | about 10 minutes |
 | `make crossings` | runs the crossing runs outside CI (the pattern at 1.32 V at ff, sf and fs, cold and hot, and the read bench at ss, 0.9 V, 27 C) | not timed |
 | `make cap-corner` | runs the read bench with the extracted core's capacitors scaled by the kit's wire-load factor (bench read_cap, 1.1 at ss, 0.9 V, -40 C and 0.9 at ff, 1.32 V, -40 C), and the read bench at the same points | four runs of about 5 minutes |
-| `make standby` | measures the standby current of the whole macro and of each block at ff, 1.2 V, 85 C and at tt, 1.2 V, 27 C (bench standby) | two runs, not yet timed |
+| `make standby` | measures the standby current of the whole macro and of each block at ff, 1.2 V, 85 C and at tt, 1.2 V, 27 C (bench standby) | two runs of about 3 minutes (157 and 160 s of analysis) |
 
 `make` prints which run it starts, because the pattern bench prints nothing until it ends. The datasheet is doc/datasheet.rst.
 
