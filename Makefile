@@ -57,7 +57,8 @@ benches/read_leaves.inc: spice/cahrow_ctrl.spice benches/clock_leaves.tcl $(CTRL
 # Every generated view is built again under build/rebuilt by its own
 # generator, and the [[rebuilt]] entries of signoff/cahrow.toml compare each
 # copy with the committed file. Nothing here writes a committed file. The
-# expected reads (*.expect) are written with their stimuli.
+# expected reads (*.expect) are written with their stimuli. Every file of
+# GENERATED needs a rule for its copy here.
 
 rebuilt: $(GENERATED:%=$(REBUILT)/%)
 
