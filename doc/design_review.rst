@@ -491,9 +491,9 @@ apart from the others, and their figures are still to be recorded.
        keeper_logic_sized_model, fails model_agreement.
      - tests/model.test: a keeper above, equal to and just below the read
        current, and the bound's known answer. On a patched copy the model
-       testbench gave 109.2% at ss, 0.9 V, -40 C against 15% (design notes,
-       section 16.6). The entry was not run through the sign-off command's
-       fault check, which runs every entry or none.
+       testbench gave 109.2 to 464.1% against 15% at all ten points of the
+       row (design notes, section 16.6). The entry was not run through the
+       sign-off command's fault check, which runs every entry or none.
    * - M4
      - ``make check`` rebuilt the views in place and compared them with git,
        which the sign-off command's rebuilt check does, and so built the flow
