@@ -980,9 +980,9 @@ an I_read of 13.8 uA, the phase was 8.80 ns against a transistor access of
 4.207 ns, and error_pct was 109.2%, so model_agreement fails (run
 model_keeper_fault_ss_0v9_m40). At all ten points of the row (every corner,
 0.9 V, -40 and 85 C) the same copy gave a figure, from 109.2% at ss, -40 C
-to 464.1% at ff, 85 C, with the keeper current 2.5 to 4.7 times the read current
-and no run stopped (runs model_keeper_fault_tt to model_keeper_fault_fs,
-two at once). The fault has a second named entry,
+to 464.1% at ff, 85 C, with the keeper current 2.5 to 4.7 times the read
+current, and no run stopped (runs model_keeper_fault_tt to
+model_keeper_fault_fs, two at once). The fault has a second named entry,
 keeper_logic_sized_model, which fails spec:model_agreement. The sign-off
 command's fault check was not run for it, because ``--only`` takes the
 check faults as a whole and no single entry.
