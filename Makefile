@@ -14,10 +14,11 @@ SETUP_HOLD := a_setup a_hold d_setup d_hold ce_setup ce_hold we_setup we_hold \
               rst_recovery rst_removal
 GENERATED := $(NETLISTS) spice/cahrow_core.spice spice/cahrow_ctrl.spice $(STIMULI) \
              benches/leakage.ic benches/powerup.ic benches/powerup_blocks.ic \
-             $(SETUP_HOLD:%=benches/setuphold_%.sp)
+             $(SETUP_HOLD:%=benches/setuphold_%.sp) benches/read_leaves.inc
+REBUILT   := build/rebuilt
 
-.PHONY: all views test check signoff generated sizing clean
-.PHONY: crossings setup-hold plots
+.PHONY: all views test check signoff rebuilt sizing clean
+.PHONY: crossings setup-hold plots cap-corner standby
 .PHONY: layout layout-rules layout-picture
 
 # ==============================================================================
@@ -47,24 +48,67 @@ benches/leakage.ic benches/powerup.ic benches/powerup_blocks.ic &: benches/cell_
 $(SETUP_HOLD:%=benches/setuphold_%.sp) &: benches/setuphold.tcl
 	tclsh benches/setuphold.tcl
 
+benches/read_leaves.inc: spice/cahrow_ctrl.spice benches/clock_leaves.tcl $(CTRL_CELLS)
+	tclsh benches/clock_leaves.tcl spice/cahrow_ctrl.spice $(CTRL_CELLS) $@
+
+# ==============================================================================
+# Fresh copies of the generated views
+# ==============================================================================
+# Every generated view is built again under build/rebuilt by its own
+# generator, and the [[rebuilt]] entries of signoff/cahrow.toml compare each
+# copy with the committed file. Nothing here writes a committed file. The
+# expected reads (*.expect) are written with their stimuli. Every file of
+# GENERATED needs a rule for its copy here.
+
+rebuilt: $(GENERATED:%=$(REBUILT)/%)
+
+$(REBUILT)/cells/%.spice: cells/%.sch cells/%.sym
+	$(xschem_netlist)
+
+$(REBUILT)/spice/cahrow_core.spice: spice/cahrow_core.tcl
+	@mkdir -p $(@D)
+	tclsh spice/cahrow_core.tcl $@
+
+$(REBUILT)/spice/cahrow_ctrl.spice: $(CTRL_SPICE_INPUTS)
+	@mkdir -p $(@D)
+	$(ctrl_spice) $@
+
+# vectors.tcl writes beside its cycle list, so the list is copied first.
+$(REBUILT)/benches/%.stim: benches/%.cycles benches/vectors.tcl
+	@mkdir -p $(@D)
+	cp $< $(@D)/$*.cycles
+	tclsh benches/vectors.tcl $(@D)/$*.cycles
+
+$(REBUILT)/benches/leakage.ic $(REBUILT)/benches/powerup.ic $(REBUILT)/benches/powerup_blocks.ic &: benches/cell_ic.tcl
+	@mkdir -p $(REBUILT)/benches
+	tclsh benches/cell_ic.tcl $(REBUILT)/benches
+
+$(SETUP_HOLD:%=$(REBUILT)/benches/setuphold_%.sp) &: benches/setuphold.tcl
+	@mkdir -p $(REBUILT)/benches
+	tclsh benches/setuphold.tcl $(REBUILT)/benches
+
+$(REBUILT)/benches/read_leaves.inc: $(REBUILT)/spice/cahrow_ctrl.spice benches/clock_leaves.tcl $(CTRL_CELLS)
+	@mkdir -p $(@D)
+	tclsh benches/clock_leaves.tcl $< $(CTRL_CELLS) $@
+
 # ==============================================================================
 # Checks
 # ==============================================================================
-test: views
+# The tests and the sign-off read these build products, none of them
+# committed. The committed generated views are checked through their fresh
+# copies, so a check never rewrites them.
+BUILT := build/synth/cahrow_ctrl.v $(CTRL_ROUTED)/6_final.v layout
+
+test: $(BUILT)
 	tclsh tests/all.tcl
 
-# Committed views must equal the ones built afresh
-generated:
-	$(MAKE) -B views
-	git diff --exit-code --stat -- $(GENERATED) $(CYCLES:.cycles=.expect)
-
-signoff: views
+signoff: $(BUILT) rebuilt
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || exit 1; \
 	done
 
-check: test generated layout-rules signoff
+check: test rebuilt layout-rules signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
@@ -83,6 +127,27 @@ crossings:
 	done
 	signoff sim signoff/cahrow.toml read --corner ss --at vdd=0.9 --at temp=27 \
 	    --out build/crossings/read_ss_0v9_27 -j 1
+
+# The read bench with the extracted core's capacitors scaled by the kit's
+# wire-load factor, 1.1 at ss, 0.9 V, -40 C and 0.9 at ff, 1.32 V, -40 C, and
+# the read bench itself at the same points (four runs of about 5 minutes)
+cap-corner:
+	signoff sim signoff/cahrow.toml read_cap --corner ss --at vdd=0.9 --at temp=-40 \
+	    --out build/cap_corner/read_cap_ss_0v9_-40 -j 1
+	signoff sim signoff/cahrow.toml read_cap --corner ff --at vdd=1.32 --at temp=-40 \
+	    --out build/cap_corner/read_cap_ff_1v32_-40 -j 1
+	signoff sim signoff/cahrow.toml read --corner ss --at vdd=0.9 --at temp=-40 \
+	    --out build/cap_corner/read_ss_0v9_-40 -j 1
+	signoff sim signoff/cahrow.toml read --corner ff --at vdd=1.32 --at temp=-40 \
+	    --out build/cap_corner/read_ff_1v32_-40 -j 1
+
+# Standby current of the whole macro and of each block, at ff, 1.2 V, 85 C
+# and at tt, 1.2 V, 27 C
+standby:
+	signoff sim signoff/cahrow.toml standby --corner ff --at vdd=1.2 --at temp=85 \
+	    --out build/standby/ff_1v2_85 -j 1
+	signoff sim signoff/cahrow.toml standby --corner tt --at vdd=1.2 --at temp=27 \
+	    --out build/standby/tt_1v2_27 -j 1
 
 # Input setup and hold at ss, 0.9 V, -40 C on transistors, one run for each
 # input group and check (make -j 10 setup-hold)
