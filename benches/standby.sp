@@ -4,7 +4,7 @@ Cahrow standby testbench
 * standby.sp   Standby current of the macro, block by block
 * ------------------------------------------------------------------------------
 * A write of 0x0000 to word 0 and one idle cycle (benches/standby.cycles),
-* then CLK stays low from 70 ns. Standby is held to 2 us, and the current is
+* then CLK stays low from 50 ns. Standby is held to 2 us, and the current is
 * averaged from 1.0 to 1.5 us and from 1.5 to 2.0 us.
 
 .include ../spice/cahrow.spice
