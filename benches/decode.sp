@@ -78,7 +78,7 @@ xbwren wren wren_in vin vss sg13g2_buf_4
 * The figure is a count of word lines past 90% and 10% of the supply, which
 * did not move at any point between reltol 1e-4 and 1e-3.
 .option reltol=1e-3
-.tran 0.02n {33*period} 0 0.2n
+.tran 0.02n {33*period} 0 1n
 
 .control
 set num_threads=1

@@ -121,12 +121,14 @@ xbd   d_l   low_in  vin vss sg13g2_buf_2
 .control
 set num_threads=1
 
-* A step of at most 50 ps moved the access by 0.2% at ss, -40 C and by 0.1%
-* at ff, 85 C against 10 ps, in a third of the time.
+* Trapezoidal steps of at most 200 ps moved the access by 0.18% at ss, -40 C
+* and by 0.11% at ff, 0.9 V, 85 C against Gear steps of at most 50 ps, which
+* were within 0.2% of 10 ps, in two thirds of the time.
 save v(clk) v(rwl15) v(xcore.rbl_rep) v(rso) v(le)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 + v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
-tran 10p 11n 0 50p uic
+option method=trap
+tran 10p 11n 0 200p uic
 let half = supply / 2
 
 * ==============================================================================
