@@ -5,45 +5,22 @@ Cahrow keeper hold testbench
 * ------------------------------------------------------------------------------
 
 .include ../spice/cahrow_wdrv.spice
+.include data_column.spice
 .csparam supply={vdd}
 
 * ==============================================================================
 * Supplies, column and write driver
 * ==============================================================================
-* One data column as in the core: 16 cells on one RBL with its precharge,
-* keeper and sense inverter, and the column's write driver. Rows 1 to 15
-* share one write and one read word line, so they are written with 1
-* together and never read.
+* One data column as in the core. Rows 1 to 15 share one write and one read
+* word line, so they are written with 1 together and never read.
 
 vdd  vdd  0 {vdd}
 vin  vin  0 {vdd}
 vssc vssc 0 0
 vss  vss  0 0
 
-xr0  wwl0     rwl0     wbl wblb rbl vdd vssc vss cahrow_bitcell
-xr1  wwl_rest rwl_rest wbl wblb rbl vdd vssc vss cahrow_bitcell
-xr2  wwl_rest rwl_rest wbl wblb rbl vdd vssc vss cahrow_bitcell
-xr3  wwl_rest rwl_rest wbl wblb rbl vdd vssc vss cahrow_bitcell
-xr4  wwl_rest rwl_rest wbl wblb rbl vdd vssc vss cahrow_bitcell
-xr5  wwl_rest rwl_rest wbl wblb rbl vdd vssc vss cahrow_bitcell
-xr6  wwl_rest rwl_rest wbl wblb rbl vdd vssc vss cahrow_bitcell
-xr7  wwl_rest rwl_rest wbl wblb rbl vdd vssc vss cahrow_bitcell
-xr8  wwl_rest rwl_rest wbl wblb rbl vdd vssc vss cahrow_bitcell
-xr9  wwl_rest rwl_rest wbl wblb rbl vdd vssc vss cahrow_bitcell
-xr10 wwl_rest rwl_rest wbl wblb rbl vdd vssc vss cahrow_bitcell
-xr11 wwl_rest rwl_rest wbl wblb rbl vdd vssc vss cahrow_bitcell
-xr12 wwl_rest rwl_rest wbl wblb rbl vdd vssc vss cahrow_bitcell
-xr13 wwl_rest rwl_rest wbl wblb rbl vdd vssc vss cahrow_bitcell
-xr14 wwl_rest rwl_rest wbl wblb rbl vdd vssc vss cahrow_bitcell
-xr15 wwl_rest rwl_rest wbl wblb rbl vdd vssc vss cahrow_bitcell
-
-xcol pch_b rbl so vdd vss cahrow_column
-xw   d wen rst_n wbl wblb vdd vss cahrow_wdrv
-
-* Bitline wire loads as in the core netlist, 16 rows of 5.8 um at 0.2 fF/um
-xcrbl  rbl  vss cparasitic c=18.56f
-xcwbl  wbl  vss cparasitic c=18.56f
-xcwblb wblb vss cparasitic c=18.56f
+xdata wwl0 rwl0 wwl_rest rwl_rest pch_b d wen rst_n rbl so vdd vssc vss
++ data_column
 
 * Sense output load, the input devices of the output latch
 xsop vdd so vdd vdd sg13_lv_pmos w=1u   l=0.13u

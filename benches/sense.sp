@@ -7,6 +7,7 @@ Cahrow sense testbench
 .include ../spice/cahrow_gates.spice
 .include ../spice/cahrow_wdrv.spice
 .include ../spice/cahrow_dout.spice
+.include data_column.spice
 .csparam supply={vdd}
 
 * ==============================================================================
@@ -22,25 +23,8 @@ vss vss 0 0
 * Row 15 is read. Rows 0 to 14 share one write and one read word line, which
 * stay low, and their cells hold 0, so they only leak.
 
-xd15 wwl15 rwl15 wbl wblb rbl_data vdd vss vss cahrow_bitcell
-xd0  wwl_rest rwl_rest wbl wblb rbl_data vdd vss vss cahrow_bitcell
-xd1  wwl_rest rwl_rest wbl wblb rbl_data vdd vss vss cahrow_bitcell
-xd2  wwl_rest rwl_rest wbl wblb rbl_data vdd vss vss cahrow_bitcell
-xd3  wwl_rest rwl_rest wbl wblb rbl_data vdd vss vss cahrow_bitcell
-xd4  wwl_rest rwl_rest wbl wblb rbl_data vdd vss vss cahrow_bitcell
-xd5  wwl_rest rwl_rest wbl wblb rbl_data vdd vss vss cahrow_bitcell
-xd6  wwl_rest rwl_rest wbl wblb rbl_data vdd vss vss cahrow_bitcell
-xd7  wwl_rest rwl_rest wbl wblb rbl_data vdd vss vss cahrow_bitcell
-xd8  wwl_rest rwl_rest wbl wblb rbl_data vdd vss vss cahrow_bitcell
-xd9  wwl_rest rwl_rest wbl wblb rbl_data vdd vss vss cahrow_bitcell
-xd10 wwl_rest rwl_rest wbl wblb rbl_data vdd vss vss cahrow_bitcell
-xd11 wwl_rest rwl_rest wbl wblb rbl_data vdd vss vss cahrow_bitcell
-xd12 wwl_rest rwl_rest wbl wblb rbl_data vdd vss vss cahrow_bitcell
-xd13 wwl_rest rwl_rest wbl wblb rbl_data vdd vss vss cahrow_bitcell
-xd14 wwl_rest rwl_rest wbl wblb rbl_data vdd vss vss cahrow_bitcell
-
-xcoldata pch_b rbl_data so_data vdd vss cahrow_column
-xw       d wen rst_n wbl wblb vdd vss cahrow_wdrv
+xdata wwl15 rwl15 wwl_rest rwl_rest pch_b d wen rst_n rbl_data so_data vdd vss
++ vss data_column
 
 * ==============================================================================
 * Replica column
@@ -176,15 +160,12 @@ xrsob  rso rsob vdd vss cahrow_inv wn=0.5u wp=1u
 * ==============================================================================
 * Wire loads
 * ==============================================================================
-* The wiring of the extracted core at tt (signoff extract of the core): a
-* data RBL 13.8 fF, the replica RBL with its load block 20.0 fF, WBL 11.4 fF,
-* WBLB 12.1 fF, a write word line 23.8 fF and a read word line 23.6 fF. Rows
-* 0 to 14 share one line each here, so they carry fifteen loads.
+* The wiring of the extracted core at tt (signoff extract of the core): the
+* replica RBL with its load block 20.0 fF, a write word line 23.8 fF and a
+* read word line 23.6 fF. Rows 0 to 14 share one line each here, so they
+* carry fifteen loads. The data column carries its own bitline loads.
 
-xcrbldata rbl_data vss cparasitic c=13.8f
 xcrblrep  rbl_rep  vss cparasitic c=20.0f
-xcwbl     wbl      vss cparasitic c=11.4f
-xcwblb    wblb     vss cparasitic c=12.1f
 xcrwl15   rwl15    vss cparasitic c=23.6f
 xcwwl15   wwl15    vss cparasitic c=23.8f
 xcrwlrest rwl_rest vss cparasitic c=354f
@@ -242,15 +223,15 @@ rwblb  wblb_cell vss 1k
 * The transient starts as a power-up (uic) from defined cell states, as in
 * the macro benches.
 
-.ic v(xd15.q)=0 v(xd15.qb)={vdd}
-.ic v(xd0.q)=0 v(xd0.qb)={vdd} v(xd1.q)=0 v(xd1.qb)={vdd}
-.ic v(xd2.q)=0 v(xd2.qb)={vdd} v(xd3.q)=0 v(xd3.qb)={vdd}
-.ic v(xd4.q)=0 v(xd4.qb)={vdd} v(xd5.q)=0 v(xd5.qb)={vdd}
-.ic v(xd6.q)=0 v(xd6.qb)={vdd} v(xd7.q)=0 v(xd7.qb)={vdd}
-.ic v(xd8.q)=0 v(xd8.qb)={vdd} v(xd9.q)=0 v(xd9.qb)={vdd}
-.ic v(xd10.q)=0 v(xd10.qb)={vdd} v(xd11.q)=0 v(xd11.qb)={vdd}
-.ic v(xd12.q)=0 v(xd12.qb)={vdd} v(xd13.q)=0 v(xd13.qb)={vdd}
-.ic v(xd14.q)=0 v(xd14.qb)={vdd}
+.ic v(xdata.xread.q)=0 v(xdata.xread.qb)={vdd}
+.ic v(xdata.xrest0.q)=0 v(xdata.xrest0.qb)={vdd} v(xdata.xrest1.q)=0 v(xdata.xrest1.qb)={vdd}
+.ic v(xdata.xrest2.q)=0 v(xdata.xrest2.qb)={vdd} v(xdata.xrest3.q)=0 v(xdata.xrest3.qb)={vdd}
+.ic v(xdata.xrest4.q)=0 v(xdata.xrest4.qb)={vdd} v(xdata.xrest5.q)=0 v(xdata.xrest5.qb)={vdd}
+.ic v(xdata.xrest6.q)=0 v(xdata.xrest6.qb)={vdd} v(xdata.xrest7.q)=0 v(xdata.xrest7.qb)={vdd}
+.ic v(xdata.xrest8.q)=0 v(xdata.xrest8.qb)={vdd} v(xdata.xrest9.q)=0 v(xdata.xrest9.qb)={vdd}
+.ic v(xdata.xrest10.q)=0 v(xdata.xrest10.qb)={vdd} v(xdata.xrest11.q)=0 v(xdata.xrest11.qb)={vdd}
+.ic v(xdata.xrest12.q)=0 v(xdata.xrest12.qb)={vdd} v(xdata.xrest13.q)=0 v(xdata.xrest13.qb)={vdd}
+.ic v(xdata.xrest14.q)=0 v(xdata.xrest14.qb)={vdd}
 .ic v(xr15.q)={vdd} v(xr15.qb)=0
 .ic v(xr0.q)={vdd} v(xr0.qb)=0 v(xr1.q)={vdd} v(xr1.qb)=0
 .ic v(xr2.q)={vdd} v(xr2.qb)=0 v(xr3.q)={vdd} v(xr3.qb)=0
@@ -288,7 +269,7 @@ echo "keeper_current_ua = $&keeper_current_ua"
 echo "keeper_ratio = $&keeper_ratio"
 
 * Read of 1 on both columns
-save v(rwl15) v(so_data) v(rso) v(rbl_data) v(rbl_rep) v(xd15.q) v(q)
+save v(rwl15) v(so_data) v(rso) v(rbl_data) v(rbl_rep) v(xdata.xread.q) v(q)
 tran 0.01n 32n 0 0.05n uic
 let half = supply / 2
 
