@@ -12,7 +12,8 @@ STIMULI  := $(CYCLES:.cycles=.stim)
 NETLISTS := cells/cahrow_bitcell.spice cells/cahrow_column.spice
 SETUP_HOLD := a_setup a_hold d_setup d_hold ce_setup ce_hold we_setup we_hold \
               rst_recovery rst_removal
-GENERATED := $(NETLISTS) spice/cahrow_core.spice spice/cahrow_ctrl.spice $(STIMULI) \
+GENERATED := $(NETLISTS) spice/cahrow_core.spice spice/cahrow_replica_load.spice \
+             spice/cahrow_ctrl.spice $(STIMULI) \
              benches/leakage.ic benches/powerup.ic benches/powerup_blocks.ic \
              $(SETUP_HOLD:%=benches/setuphold_%.sp)
 
@@ -113,7 +114,8 @@ plots:
 
 layout: build/layout/cahrow_core.gds
 
-build/layout/cahrow_core.gds build/layout/cahrow_bitcell.gds build/layout/cahrow_column.gds &: layout/cahrow_core.py
+build/layout/cahrow_core.gds build/layout/cahrow_bitcell.gds build/layout/cahrow_column.gds &: layout/cahrow_core.py \
+    spice/cahrow_core.tcl
 	$${PYTHON_EXE:-python3} layout/cahrow_core.py build/layout
 
 # LU.b and wide-metal spacing of the core, by the project's own script

@@ -8,6 +8,7 @@ Cahrow model parameters: sense trip and replica currents
 * only in their drain areas, which the charge run takes from the layout.
 
 .include corner.spice
+.include spice/cahrow_replica_load.spice
 .csparam supply={vdd}
 
 * ==============================================================================
@@ -57,81 +58,9 @@ xleak12 vdd vss vdd vss rbl_leak vdd vss vss cahrow_bitcell
 xleak13 vdd vss vdd vss rbl_leak vdd vss vss cahrow_bitcell
 xleak14 vdd vss vdd vss rbl_leak vdd vss vss cahrow_bitcell
 
-* Added load of the replica RBL, as in the core (replica_loads in
-* spice/cahrow_core.tcl). Its leakage is printed but left out of I_LEAK,
-* whose terms the data columns share.
-xload0  rbl_load vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload1  rbl_load vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload2  rbl_load vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload3  rbl_load vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload4  rbl_load vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload5  rbl_load vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload6  rbl_load vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload7  rbl_load vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload8  rbl_load vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload9  rbl_load vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload10 rbl_load vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload11 rbl_load vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload12 rbl_load vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload13 rbl_load vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload14 rbl_load vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload15 rbl_load vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload16 rbl_load vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload17 rbl_load vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload18 rbl_load vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload19 rbl_load vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload20 rbl_load vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload21 rbl_load vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload22 rbl_load vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload23 rbl_load vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload24 rbl_load vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload25 rbl_load vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload26 rbl_load vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload27 rbl_load vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload28 rbl_load vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload29 rbl_load vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload30 rbl_load vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload31 rbl_load vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload32 rbl_load vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload33 rbl_load vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload34 rbl_load vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload35 rbl_load vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload36 rbl_load vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload37 rbl_load vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload38 rbl_load vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload39 rbl_load vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload40 rbl_load vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload41 rbl_load vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload42 rbl_load vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload43 rbl_load vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload44 rbl_load vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload45 rbl_load vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload46 rbl_load vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload47 rbl_load vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload48 rbl_load vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload49 rbl_load vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload50 rbl_load vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload51 rbl_load vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload52 rbl_load vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload53 rbl_load vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload54 rbl_load vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload55 rbl_load vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload56 rbl_load vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload57 rbl_load vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload58 rbl_load vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload59 rbl_load vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload60 rbl_load vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload61 rbl_load vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload62 rbl_load vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload63 rbl_load vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload64 rbl_load vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload65 rbl_load vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload66 rbl_load vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload67 rbl_load vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload68 rbl_load vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload69 rbl_load vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload70 rbl_load vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload71 rbl_load vss vss vss sg13_lv_nmos w=0.5u l=0.13u
+* Added load of the replica RBL, written by the core generator. Its leakage
+* is printed but left out of I_LEAK, whose terms the data columns share.
+xload rbl_load vss cahrow_replica_load
 
 .control
 set num_threads=1

@@ -7,6 +7,7 @@ Cahrow sense testbench
 .include ../spice/cahrow_gates.spice
 .include ../spice/cahrow_wdrv.spice
 .include ../spice/cahrow_dout.spice
+.include ../spice/cahrow_replica_load.spice
 .include data_column.spice
 .csparam supply={vdd}
 
@@ -29,9 +30,8 @@ xdata wwl15 rwl15 wwl_rest rwl_rest pch_b d wen rst_n rbl_data so_data vdd vss
 * ==============================================================================
 * Replica column
 * ==============================================================================
-* As in the core: write word line and WBL at VDD, WBLB at VSS, and the dummy
-* read-stack top devices of the added load with gate and source at VSS. The
-* load count must equal replica_loads in spice/cahrow_core.tcl.
+* As in the core: write word line and WBL at VDD, WBLB at VSS, and the added
+* load that the core generator writes beside the core netlist.
 
 xr15 vdd rwl15    vdd vss rbl_rep vdd vss vss cahrow_bitcell
 xr0  vdd rwl_rest vdd vss rbl_rep vdd vss vss cahrow_bitcell
@@ -52,78 +52,7 @@ xr14 vdd rwl_rest vdd vss rbl_rep vdd vss vss cahrow_bitcell
 
 xcolrep pch_b rbl_rep rso vdd vss cahrow_column
 
-xload0  rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload1  rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload2  rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload3  rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload4  rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload5  rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload6  rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload7  rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload8  rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload9  rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload10 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload11 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload12 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload13 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload14 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload15 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload16 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload17 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload18 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload19 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload20 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload21 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload22 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload23 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload24 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload25 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload26 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload27 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload28 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload29 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload30 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload31 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload32 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload33 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload34 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload35 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload36 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload37 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload38 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload39 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload40 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload41 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload42 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload43 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload44 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload45 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload46 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload47 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload48 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload49 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload50 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload51 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload52 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload53 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload54 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload55 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload56 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload57 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload58 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload59 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload60 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload61 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload62 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload63 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload64 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload65 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload66 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload67 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload68 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload69 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload70 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload71 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
+xload   rbl_rep vss cahrow_replica_load
 
 * ==============================================================================
 * Rest of row 15

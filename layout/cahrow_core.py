@@ -4,6 +4,7 @@
 # Run as: $PYTHON_EXE layout/cahrow_core.py OUTPUT_FOLDER
 
 import os
+import re
 import sys
 
 import klayout.db as db
@@ -13,11 +14,24 @@ import klayout.db as db
 # ==============================================================================
 # Column sizes follow cells/cahrow_column.spice, and the column strips are
 # placed from them. Keeper lengths from 1.55 to 2.3 um fit the cell pitch.
-# The replica load count follows the core generator.
+
+
+def generator_count(name):
+    path = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "spice", "cahrow_core.tcl")
+    try:
+        with open(path) as source:
+            text = source.read()
+    except OSError as error:
+        sys.exit(f"cahrow_core.py: cannot read {name} from the core generator: {error}")
+    found = re.findall(rf"^set\s+{name}\s+(\d+)\s*$", text, re.MULTILINE)
+    if len(found) != 1:
+        sys.exit(f"cahrow_core.py: expected one 'set {name} N' in {path}, found {len(found)}")
+    return int(found[0])
+
 
 words           = 16
 bits            = 16
-replica_loads   = 72
+replica_loads   = generator_count("replica_loads")
 loads_per_strip = 18
 
 precharge_w     = 0.60
