@@ -31,7 +31,7 @@ xcolumn PCH_B RBL SO VDD VSS cahrow_column
 xdriver D WEN RST_N wbl wblb VDD VSS cahrow_wdrv
 
 * Bitline wire loads
-xcrbl  RBL  VSS cparasitic c=13.8f
+xcrbl  RBL  VSS cparasitic c=13.9f
 xcwbl  wbl  VSS cparasitic c=11.4f
 xcwblb wblb VSS cparasitic c=12.1f
 

@@ -90,11 +90,11 @@ xrsob  rso rsob vdd vss cahrow_inv wn=0.5u wp=1u
 * Wire loads
 * ==============================================================================
 * The wiring of the extracted core at tt (signoff extract of the core): the
-* replica RBL with its load block 20.0 fF, a write word line 23.8 fF and a
+* replica RBL with its load block 16.0 fF, a write word line 23.8 fF and a
 * read word line 23.6 fF. Rows 0 to 14 share one line each here, so they
 * carry fifteen loads. The data column carries its own bitline loads.
 
-xcrblrep  rbl_rep  vss cparasitic c=20.0f
+xcrblrep  rbl_rep  vss cparasitic c=16.0f
 xcrwl15   rwl15    vss cparasitic c=23.6f
 xcwwl15   wwl15    vss cparasitic c=23.8f
 xcrwlrest rwl_rest vss cparasitic c=354f

@@ -17,7 +17,9 @@ a tenth of the 16 uA read current there, yet
 hundreds of times the leakage of sixteen cells.} 440 140 0 0 0.2 0.2 {}
 T {Wide PMOS over a narrow NMOS puts the trip at
 0.51 V at sf, -40 C, 0.9 V, so a read is seen
-early in the RBL fall.} 740 260 0 0 0.2 0.2 {}
+early in the RBL fall. L 0.2 um cuts the PMOS off
+current with RBL precharged from 3.89 to 0.98 nA
+at ff, 85 C, 1.2 V and keeps that trip.} 740 260 0 0 0.2 0.2 {}
 C {ipin.sym} -300 -100 0 0 {name=p1 lab=PCH_B}
 C {iopin.sym} -320 -60 2 0 {name=p2 lab=RBL}
 C {opin.sym} -280 -20 0 0 {name=p3 lab=SO}
@@ -48,7 +50,7 @@ C {lab_pin.sym} 420 130 0 1 {name=l6 sig_type=std_logic lab=RBL}
 C {lab_pin.sym} 380 100 0 0 {name=l7 sig_type=std_logic lab=SO}
 C {lab_pin.sym} 420 100 0 1 {name=l8 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 100 0 0 {name=MSENSEP
-l=0.13u
+l=0.2u
 w=1.0u
 ng=1
 m=1

@@ -14,6 +14,9 @@ import klayout.db as db
 # ==============================================================================
 # Column sizes follow cells/cahrow_column.spice, and the column strips are
 # placed from them. Keeper lengths from 1.55 to 2.3 um fit the cell pitch.
+# The sense PMOS is 0.2 um long for its off current, and its gate narrows to
+# 0.13 um over the NMOS. The replica load count is read from the core
+# generator, so the drawn load and both netlists agree.
 
 
 def generator_count(name):
@@ -38,6 +41,7 @@ precharge_w     = 0.60
 keeper_w        = 0.15
 keeper_l        = 2.00
 sense_p_w       = 1.00
+sense_p_l       = 0.20
 sense_n_w       = 0.20
 load_w          = 0.50
 
@@ -203,6 +207,7 @@ y_sense_n = min(NWELL_BOTTOM - 0.31 - sense_n_half, sense_bottom - 0.60 - sense_
 Y_RBL_M1 = (sense_bottom + y_sense_n + sense_n_half) / 2
 Y_VSS_RAIL = y_sense_n - 0.75
 contacts_p = max(1, int((sense_p_w + 0.04) / 0.34))
+x_sense_p_vdd = 1.04 + sense_p_l + 0.23
 y_sense_p = [sense_top - sense_p_w / 2 + 0.34 * (k - (contacts_p - 1) / 2) for k in range(contacts_p)]
 
 # Keeper gate from x = 0.68, then the RBL contact, precharge gate and VDD
@@ -216,7 +221,7 @@ X_SO = 0.83
 column = layout.create_cell("column")
 box(column, "nwell", -0.02, NWELL_BOTTOM, W, -0.56)
 box(column, "psd", 0.12, Y_STRIP - pad_strip, x_strip_end + 0.18, Y_STRIP + pad_strip)
-box(column, "psd", 0.48, sense_bottom - 0.30, 1.73, max(sense_top + 0.30, Y_STRIP - pad_strip))
+box(column, "psd", 0.48, sense_bottom - 0.30, x_sense_p_vdd + 0.33, max(sense_top + 0.30, Y_STRIP - pad_strip))
 
 # Keeper and precharge strip
 box(column, "activ", 0.30, Y_STRIP - keeper_w / 2, x_keeper_end + 0.08, Y_STRIP + keeper_w / 2)
@@ -231,16 +236,19 @@ for x in (0.45, x_rbl_cont, x_vdd_cont):
 contact(column, X_SO, y_so_cont)
 contact(column, x_pch + 0.065, y_pch_cont)
 
-# Sense inverter, one gate on both strips
-box(column, "activ", 0.66, sense_bottom, 1.55, sense_top)
+# Sense inverter, one gate on both strips, widened over the PMOS
+box(column, "activ", 0.66, sense_bottom, x_sense_p_vdd + 0.15, sense_top)
 box(column, "activ", 0.66, y_sense_n - sense_n_w / 2, 1.55, y_sense_n + sense_n_w / 2)
 box(column, "activ", 0.66, y_sense_n - sense_n_half, 0.96, y_sense_n + sense_n_half)
 box(column, "activ", 1.25, y_sense_n - sense_n_half, 1.55, y_sense_n + sense_n_half)
 box(column, "poly", 1.04, y_sense_n - sense_n_w / 2 - 0.18, 1.17, sense_top + 0.18)
+box(column, "poly", 1.04, sense_bottom - 0.18, 1.04 + sense_p_l, sense_top + 0.18)
 box(column, "poly", 1.04, Y_RBL_M1 - 0.15, 1.47, Y_RBL_M1 + 0.15)
-for y in y_sense_p + [y_sense_n]:
+for y in y_sense_p:
     contact(column, 0.81, y)
-    contact(column, 1.40, y)
+    contact(column, x_sense_p_vdd, y)
+contact(column, 0.81, y_sense_n)
+contact(column, 1.40, y_sense_n)
 contact(column, 1.32, Y_RBL_M1)
 
 # Ties
@@ -256,7 +264,7 @@ box(column, "m1", 0.0, Y_VDD_RAIL - 0.15, W, Y_VDD_RAIL + 0.15)
 box(column, "m1", 0.0, Y_VSS_RAIL - 0.15, W, Y_VSS_RAIL + 0.15)
 box(column, "m1", 0.37, Y_STRIP - 0.13, 0.53, Y_VDD_RAIL)
 box(column, "m1", x_vdd_cont - 0.08, Y_STRIP - 0.13, x_vdd_cont + 0.08, Y_VDD_RAIL)
-box(column, "m1", 1.32, min(y_sense_p) - 0.13, 1.48, Y_VDD_RAIL)
+box(column, "m1", x_sense_p_vdd - 0.08, min(y_sense_p) - 0.13, x_sense_p_vdd + 0.08, Y_VDD_RAIL)
 box(column, "m1", 1.32, Y_VSS_RAIL, 1.48, y_sense_n + 0.13)
 box(column, "m1", 0.725, y_sense_n - 0.30, 0.935, y_so_cont + 0.13)
 box(column, "m1", 1.24, Y_RBL_M1 - 0.13, X_RBL + 0.08, Y_RBL_M1 + 0.13)
@@ -278,9 +286,10 @@ via2(column, x_pch + 0.065, Y_PCH_M3)
 # ==============================================================================
 # Replica RBL load
 # ==============================================================================
-# Strips of NMOS with shared contacts: sources to VSS, drains to the replica
-# RBL, gates on a poly bar tied to VSS. Strips come in pairs around an RBL
-# bar, and the pairs stack downwards sharing their VSS bars.
+# Strips of NMOS with every diffusion contact on the replica RBL and the
+# gates on a poly bar tied to VSS, so the load has no channel path to leak
+# through. Strips come in pairs around an RBL bar, and the pairs stack
+# downwards sharing their VSS bars.
 
 load = layout.create_cell("load")
 load_pitch = 2.90
@@ -294,11 +303,11 @@ def load_strip(y, count, drain_bar, vss_bar):
     contact(load, 0.15, bar)
     for k in range(count):
         box(load, "poly", 0.34 + 0.51 * k, bar, 0.47 + 0.51 * k, y - toward_vss * (load_w / 2 + 0.18))
+    box(load, "m1", 0.07, min(bar - 0.13, vss_bar), 0.23, max(bar + 0.13, vss_bar))
     for k in range(count + 1):
         x = 0.15 + 0.51 * k
         contact(load, x, y)
-        reach = drain_bar if k % 2 else vss_bar
-        box(load, "m1", x - 0.08, min(y - 0.13, reach), x + 0.08, max(y + 0.13, reach))
+        box(load, "m1", x - 0.08, min(y - 0.13, drain_bar), x + 0.08, max(y + 0.13, drain_bar))
 
 
 strips = [min(loads_per_strip, replica_loads - start) for start in range(0, replica_loads, loads_per_strip)]

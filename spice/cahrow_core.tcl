@@ -17,12 +17,14 @@ set bits  16
 # ==============================================================================
 # Replica load
 # ==============================================================================
-# Dummy read-stack top devices on the replica RBL, gate and source at VSS, so
-# that its extra capacitance is the same drain junction as a cell's. 72 of
-# them put the replica 0.23 ns after a nominal data column at ff, 1.32 V,
-# 85 C, where a column is fastest, and keep its mean plus 3 sigma at 3.9 ns
+# Read-stack top devices with drain and source both on the replica RBL and
+# gate and bulk at VSS. Each adds two junctions like a cell's drain and has
+# no channel path, so it leaks 7 pA at ff, 85 C, 1.2 V, where one with its
+# source at VSS leaked 0.81 nA (bench column_sizing). 34 of them put the
+# replica 0.26 ns after a nominal data column at ff, 1.32 V, 85 C, where a
+# column is fastest, and hold its mean plus 3 sigma of 30 samples to 3.63 ns
 # at ss, -40 C, 0.9 V (bench sense).
-set replica_loads 72
+set replica_loads 34
 
 proc range {prefix count} {
     set names {}
@@ -60,7 +62,7 @@ proc load_devices {rbl vss} {
     global replica_loads
     set lines {}
     for {set load 0} {$load < $replica_loads} {incr load} {
-        lappend lines "xload$load $rbl $vss $vss $vss sg13_lv_nmos w=0.5u l=0.13u"
+        lappend lines "xload$load $rbl $vss $rbl $vss sg13_lv_nmos w=0.5u l=0.13u"
     }
     return $lines
 }
