@@ -781,3 +781,324 @@ pattern took 1,069 s at tt, 0.9 V and 1,117 s at ss in the runs that chose
 the step (the routed netlist before the clock-tree repair, with two other
 patterns beside them). The limit of 25 minutes therefore holds only on a
 machine that runs CI alone, and the CI run in the README was made that way.
+
+15 Standby leakage
+==================
+
+The array's standby current (row standby_leakage, bench leakage) was
+0.494 uA at ff, 1.2 V, 85 C against the specification's 0.5 uA, and the same
+bench with the kit's mismatch models gave 0.530, 0.529, 0.543 and 0.536 uA
+for seeds 1 to 4. The core's VSS carried 0.127 uA in every window, and
+0.124 uA of it came from the read path rather than the bits: the 72 replica
+load devices, each with its drain on the precharged replica RBL and its
+source at VSS, and the 17 sense-inverter PMOS, which are off while RBL is
+precharged. Both paths are now cut at the device. The bench and its
+measurement are unchanged, and VSSC and VSS of the core are still counted
+together.
+
+15.1 Device currents
+--------------------
+
+The candidates were measured on one device each by the column sizing bench
+(benches/column_sizing.sp), with ``signoff sim signoff/cahrow.toml
+column_sizing --corner ff --at vdd=1.2 --at temp=85 --samples 0`` and the
+same at sf and ss with ``--at vdd=0.9 --at temp=-40``, on 2026-12-25 from
+20:35 (run folders build/colsize_ff, build/colsize_sf and build/colsize_ss).
+The off current is taken with gate and source at VDD and the drain at VSS,
+and the trip with the column's NMOS of W 0.2 um, L 0.13 um. The results are
+given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sense PMOS
+     - Off current, ff, 1.2 V, 85 C (nA)
+     - Trip, ff, 1.2 V, 85 C (V)
+     - Trip, sf, 0.9 V, -40 C (V)
+     - Trip, ss, 0.9 V, -40 C (V)
+   * - W 1 um, L 0.13 um (before)
+     - 3.89
+     - 0.670
+     - 0.513
+     - 0.477
+   * - W 1 um, L 0.2 um (chosen)
+     - 0.98
+     - 0.635
+     - 0.513
+     - 0.491
+   * - W 1 um, L 0.26 um
+     - 0.64
+     - 0.621
+     - 0.515
+     - 0.495
+   * - W 1 um, L 0.4 um
+     - 0.40
+     - not run
+     - not run
+     - not run
+   * - W 0.6 um, L 0.13 um
+     - 2.62
+     - not run
+     - not run
+     - not run
+   * - Two of W 1 um, L 0.13 um in series
+     - 1.16
+     - 0.616
+     - 0.497
+     - 0.464
+   * - Two of W 1.5 um, L 0.13 um in series
+     - 1.59
+     - 0.643
+     - 0.504
+     - 0.470
+   * - Two of W 1 um in series, NMOS W 0.15 um
+     - 1.16
+     - 0.600
+     - 0.495
+     - 0.465
+
+The PMOS off current falls by a factor of 4 from L 0.13 um to 0.2 um, while
+the trip at the cold corners, where it matters, stays where it was. A stack
+of two short devices leaks more than one 0.2 um device, puts 0.26 um2 of
+gate on RBL against 0.2 um2 and lowers the trip by 16 mV at sf. L 0.26 um
+would save another 6 nA over the 17 columns for the same 0.26 um2 of gate on
+every RBL, which slows every read. The sense PMOS is therefore W 1 um, L 0.2 um, and the NMOS keeps
+W 0.2 um, L 0.13 um. The extracted data RBL rose from 13.84 to 13.87 fF.
+
+The same runs measured the replica load device. With its source on the RBL
+as well, gate and bulk at VSS, it leaks 0.007 nA at ff, 1.2 V, 85 C, against
+0.81 nA with the source at VSS. It draws 0.520 fC as the RBL falls from VDD
+to VDD/2 at that corner, against 0.257 fC (2.03 times, and 2.00 times at sf
+and ss, 0.9 V, -40 C), because both of its junctions and both gate overlaps
+are on the RBL. Half the old count thus gives about the old capacitance.
+
+15.2 Replica load count
+-----------------------
+
+The count was chosen from nominal sense runs at ff, where replica_margin is
+least, and at ss, 0.9 V, -40 C, where replica_tail is set (``signoff sim
+signoff/cahrow.toml sense --corner ff --samples 0`` and the same at ss, on
+2026-12-25 from 20:43, run folders build/try*_ff and build/try*_ss, and
+build/sense_ff_old and build/sense_ss_old for the circuit before). The drawn
+load block shrinks with the count, so the replica RBL wire of the sense bench
+was taken again from the extracted core as the count settled. The figures
+in ns are given in the following table. Every row but the first has the new
+load devices and the 0.2 um sense PMOS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Replica load
+     - Replica RBL wire (fF)
+     - replica_margin_ns at ff
+     - replica_delay_ns at ss
+   * - 72, source at VSS, sense PMOS L 0.13 um (before)
+     - 20.0
+     - 0.268
+     - 3.496
+   * - 28
+     - 20.0
+     - 0.247
+     - 3.132
+   * - 32
+     - 20.0
+     - 0.273
+     - 3.296
+   * - 36
+     - 20.0
+     - 0.299
+     - 3.458
+   * - 32
+     - 15.9
+     - 0.244
+     - 3.099
+   * - 34 (chosen)
+     - 16.0
+     - 0.259
+     - 3.185
+
+Each device moves the margin at ff by 6.5 ps and the replica at ss by 41 ps.
+34 devices keep the margin at ff close to the old 0.268 ns and take 0.31 ns
+off the nominal replica at ss, where replica_tail had only 0.21 ns left.
+
+15.3 Layout, LVS and extraction
+-------------------------------
+
+The load block is now one pair of strips, of 18 and 16 devices, around one
+RBL bar. Every diffusion contact goes to the RBL bar, and the gate bar of
+each strip reaches its VSS bar through its own contact. The sense PMOS gate
+is 0.2 um wide over its strip and narrows to 0.13 um over the NMOS. The
+layout script reads the load count from the core generator and stops with a
+message if it finds none or more than one. ``signoff run
+signoff/cahrow_core.toml`` on 2026-12-25 at 21:13 (build/signoff/cahrow_core)
+ended SIGNOFF PASS: no DRC violation, LVS matched, 1,650.8 fF of extracted
+wiring, an area of 4,674 um2 (84.56 um by 55.28 um, against 4,880 um2), a
+standby current of the core alone of 0.330 uA at ff, 1.2 V, 85 C (0.437 uA
+before), and the planted layout fault caught by LVS.
+
+The sign-off command merges the 34 load devices into one device on both
+sides before netgen compares them, and it keeps that device although its
+source and drain are one net. In the compared netlists it is a single
+sg13_lv_nmos with drain and source on the replica RBL and gate and bulk on
+VSS, so the count is compared through the merged width. A copy drawn with
+33 devices against the netlist's 34 failed LVS with W 16.5 um in the layout
+against W 17 um in the schematic.
+
+The extraction gives the 34 devices 11.75 um2 of junction area and 120.6 um
+of perimeter on the replica RBL, where the drawn diffusion of the block is
+6.76 um2 and 63.0 um, gate edges included. Every device carries its share of
+the diffusion on its drain, and one carries 8.37 um2 and 89.1 um more on its
+source, about the net's whole diffusion counted once more. The 72 devices with their
+source at VSS were extracted at their drawn 6.84 um2. The extracted replica
+RBL is therefore heavier than the drawn one, which the model's charge run
+shows at ss, 0.9 V, -40 C (``signoff sim signoff/cahrow.toml model --corner
+ss --at vdd=0.9 --at temp=-40``, run folders build/model_ss_new and, on a copy
+of commit 97eceb7, build/model_ss_old). The terms are given in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term at ss, 0.9 V, -40 C
+     - Before
+     - After
+   * - Replica RBL wire and devices, C_rep (fF)
+     - 19.97 and 30.88
+     - 15.99 and 44.00
+   * - Sense trip (V)
+     - 0.477
+     - 0.491
+   * - Replica discharge to the trip (ns)
+     - 1.697
+     - 1.930
+   * - Replica trip to RSO (ns)
+     - 1.089
+     - 1.270
+   * - Transistor read access, worse edge (ns)
+     - 4.207
+     - 4.639
+   * - Model error (%)
+     - 5.25
+     - 4.53
+
+The drawn load has about the old junction (6.76 against 6.84 um2), so most of
+the 13 fF rise in the devices' share is the double count. With the devices
+taken at the old 30.9 fF and 1 fF more of sense gate, and the old discharge
+scaled by C_rep, the trip and the net current, a load extracted as drawn
+would take about 1.54 ns, so about 0.4 ns of the discharge is the double
+count. The
+step from the trip to RSO took 0.18 ns longer, from the longer sense PMOS
+and the slower RBL at the trip together. The schematic sense bench carries the load at the
+kit's default junction of 0.17 um2 for each side of a device (11.56 um2 for
+34, against 12.24 um2 for the old 72), so the replica rows are not moved by
+the double count. The read figures of the extracted core are pessimistic by
+that amount, and the item stands in signoff/pending.
+
+15.4 Results
+------------
+
+The standby figures at ff, 1.2 V, 85 C in uA are given in the following
+table, as the worse core (all 0 or all 1) in each window, VSSC and VSS
+together. The runs are ``signoff sim signoff/cahrow.toml leakage --corner ff
+--at vdd=1.2 --at temp=85`` on 2026-12-25 at 20:32 before the change
+(build/leak_before) and at 20:55 after it (build/leak_after).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Write bitlines
+     - Before
+     - After
+   * - Balanced
+     - 0.422
+     - 0.314
+   * - Held at 0
+     - 0.329
+     - 0.222
+   * - Held at VDD (the figure)
+     - 0.494 (VSS 0.127)
+     - 0.386 (VSS 0.020)
+
+The VSS current fell by 0.107 uA, the 58 nA of the old load and 49 nA of the
+sense PMOS. The new project row standby_leakage_mismatch holds every one of
+five mismatch samples to 0.5 uA. ``signoff sim signoff/cahrow.toml leakage
+--corner ff --at vdd=1.2 --at temp=85 --samples 5 -j 2`` on 2026-12-25 at
+20:57 (build/leak_mismatch) gave 0.421, 0.404, 0.421, 0.422 and 0.435 uA for
+seeds 1 to 5.
+
+The column and read rows after the change are given in the following
+table, against the CI run of commit 0575bfe in the README. Sense was run at tt, ff and fs with ``--samples 0`` and at ss and sf
+with its 30 samples at 0.9 V, -40 C (build/sense_*_new, from 20:48), keeper
+at ff and fs at 0.9 and 1.32 V, 85 C (build/keeper_*_new, 20:55), and read at
+ss, 0.9 V, -40 C (build/read_ss_new, 21:03).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Before
+     - After
+     - Worst at
+   * - replica_margin (ns)
+     - 0.268
+     - 0.259 (tt 0.363, ss 1.577, sf 1.183, fs 0.770)
+     - ff
+   * - replica_tail (ns)
+     - 3.99
+     - 3.63 (sf 2.69)
+     - ss, 0.9 V, -40 C
+   * - keeper_yield (ratio)
+     - 8.38
+     - 8.30 (ss 10.06)
+     - sf, 0.9 V, -40 C
+   * - keeper_hold (mV)
+     - 393
+     - 413.2 (ff 1.32 V 619.7, fs 0.9 V 439.1, fs 1.32 V 645.2)
+     - ff, 0.9 V, 85 C
+   * - read_access (ns)
+     - 4.21
+     - 4.64
+     - ss, 0.9 V, -40 C, the only point run
+
+The read run at ss also gave race margins of 1,062, 1,338 and 674 ps and a
+WWL peak of 5.1 mV. The other corners and temperatures of read_access, the
+race rows and the model were not run after the change.
+
+15.5 Column fixture
+-------------------
+
+The sense and keeper benches now build their data column from one fixture,
+benches/data_column.spice: the 16 cells with one read row, the read column,
+the write driver and the bitline wire loads. The loads are the extracted
+core's (13.8 fF RBL, 11.4 fF WBL and 12.1 fF WBLB at the change, 13.9 fF
+RBL after the sense PMOS grew), as the sense bench had them, because the core
+is drawn and the 18.56 fF of the keeper bench was an estimate made before
+it. The word-line loads stay in the sense bench, which drives the rows. On
+the unchanged circuit the sense bench at tt gave the same figures to five
+digits before and after the fixture (build/sense_tt_before and
+build/sense_tt_fixture, 2026-12-25 from 20:32, nominal and 30 samples at
+0.9 V, -40 C). The keeper figures in mV moved as given in the following
+table (build/keeper_*_before and build/keeper_*_fixture, 20:36).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Estimated loads
+     - Extracted loads
+   * - ff, 0.9 V, 85 C
+     - 393.38
+     - 393.09
+   * - ff, 1.32 V, 85 C
+     - 573.37
+     - 572.80
+   * - fs, 0.9 V, 85 C
+     - 438.06
+     - 437.73
+   * - fs, 1.32 V, 85 C
+     - 621.07
+     - 620.19
+
+The trip did not move. With less capacitance on RBL, its lowest level in the
+read fell by 0.3 to 0.9 mV (0.8981 against 0.8984 V at ff, 0.9 V), and the
+hold margin with it.
