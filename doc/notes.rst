@@ -1059,10 +1059,24 @@ ss, 0.9 V, -40 C (build/read_ss_new, 21:03).
      - 4.21
      - 4.64
      - ss, 0.9 V, -40 C, the only point run
+   * - read_energy (pJ)
+     - 1.93
+     - 1.965 (core 0.805, was 0.77)
+     - tt, 1.2 V, 27 C
+   * - model_agreement (%)
+     - 6.31
+     - 4.53 at ss, 5.50 at fs
+     - 0.9 V, -40 C, the only points run
 
 The read run at ss also gave race margins of 1,062, 1,338 and 674 ps and a
-WWL peak of 5.1 mV. The other corners and temperatures of read_access, the
-race rows and the model were not run after the change.
+WWL peak of 5.1 mV. The energy run is ``signoff sim signoff/cahrow.toml
+energy --corner tt`` of 21:19 (build/energy_tt_new), and the model runs are
+build/model_ss_new and build/model_fs_new. The core's share of the worst read
+rose by 0.035 pJ. By estimate, about 0.02 pJ of it is the longer sense gate
+on the 17 RBLs and about 0.013 pJ the 9 fF of replica junction that the
+extraction counts twice (15.3). This leaves 0.035 pJ to the limit. The other corners and
+temperatures of read_access, the race rows and the model were not run after
+the change.
 
 15.5 Column fixture
 -------------------
