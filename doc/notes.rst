@@ -1073,8 +1073,9 @@ WWL peak of 5.1 mV. The energy run is ``signoff sim signoff/cahrow.toml
 energy --corner tt`` of 21:19 (build/energy_tt_new), and the model runs are
 build/model_ss_new and build/model_fs_new. The core's share of the worst read
 rose by 0.035 pJ. By estimate, about 0.02 pJ of it is the longer sense gate
-on the 17 RBLs and about 0.013 pJ the 9 fF of replica junction that the
-extraction counts twice (15.3). This leaves 0.035 pJ to the limit. The other corners and
+on the 17 RBLs and about 0.017 pJ the 12 fF of replica junction that the
+extraction counts twice (15.3), less 0.006 pJ for the 4 fF of replica wire
+that the smaller load block removed. This leaves 0.035 pJ to the limit. The other corners and
 temperatures of read_access, the race rows and the model were not run after
 the change.
 
