@@ -858,12 +858,13 @@ given in the following table.
      - 0.465
 
 The PMOS off current falls by a factor of 4 from L 0.13 um to 0.2 um, while
-the trip at the cold corners, where it matters, stays where it was. A stack
-of two short devices leaks more than one 0.2 um device, puts 0.26 um2 of
-gate on RBL against 0.2 um2 and lowers the trip by 16 mV at sf. L 0.26 um
-would save another 6 nA over the 17 columns for the same 0.26 um2 of gate on
-every RBL, which slows every read. The sense PMOS is therefore W 1 um, L 0.2 um, and the NMOS keeps
-W 0.2 um, L 0.13 um. The extracted data RBL rose from 13.84 to 13.87 fF.
+the trip at the cold corners, where it matters, stays where it was. A stack of
+two short devices leaks more than one 0.2 um device, puts 0.26 um2 of gate on
+RBL against 0.2 um2 and lowers the trip by 16 mV at sf. L 0.26 um would save
+another 6 nA over the 17 columns for the same 0.26 um2 of gate on every RBL,
+which slows every read. The sense PMOS is therefore W 1 um, L 0.2 um, and the
+NMOS keeps W 0.2 um, L 0.13 um. The extracted data RBL rose from 13.84 to
+13.87 fF.
 
 The same runs measured the replica load device. With its source on the RBL
 as well, gate and bulk at VSS, it leaks 0.007 nA at ff, 1.2 V, 85 C, against
@@ -944,17 +945,17 @@ VSS, so the count is compared through the merged width. A copy drawn with
 33 devices against the netlist's 34 failed LVS with W 16.5 um in the layout
 against W 17 um in the schematic.
 
-The extraction gives the 34 devices 11.75 um2 of junction area and 120.6 um
-of perimeter on the replica RBL, where the drawn diffusion of the block is
-6.76 um2 and 63.0 um, gate edges included. Every device carries its share of
-the diffusion on its drain, and one carries 8.37 um2 and 89.1 um more on its
-source, about the net's whole diffusion counted once more. The 72 devices with their
-source at VSS were extracted at their drawn 6.84 um2. The extracted replica
-RBL is therefore heavier than the drawn one, which the model's charge run
-shows at ss, 0.9 V, -40 C (``signoff sim signoff/cahrow.toml model --corner
-ss --at vdd=0.9 --at temp=-40``, run folders build/model_ss_new and, on a copy
-of commit 97eceb7, build/model_ss_old). The terms are given in the following
-table.
+The extraction gives the 34 devices 11.75 um2 of junction area and 120.6 um of
+perimeter on the replica RBL, where the drawn diffusion of the block is 6.76
+um2 and 63.0 um, gate edges included. Every device carries its share of the
+diffusion on its drain, and one carries 8.37 um2 and 89.1 um more on its
+source, about the net's whole diffusion counted once more. The 72 devices with
+their source at VSS were extracted at their drawn 6.84 um2. The extracted
+replica RBL is therefore heavier than the drawn one, which the model's charge
+run shows at ss, 0.9 V, -40 C (``signoff sim signoff/cahrow.toml model
+--corner ss --at vdd=0.9 --at temp=-40``, run folders build/model_ss_new and,
+on a copy of commit 97eceb7, build/model_ss_old). The terms are given in the
+following table.
 
 .. list-table::
    :header-rows: 1
@@ -984,15 +985,14 @@ table.
 The drawn load has about the old junction (6.76 against 6.84 um2), so most of
 the 13 fF rise in the devices' share is the double count. With the devices
 taken at the old 30.9 fF and 1 fF more of sense gate, and the old discharge
-scaled by C_rep, the trip and the net current, a load extracted as drawn
-would take about 1.54 ns, so about 0.4 ns of the discharge is the double
-count. The
-step from the trip to RSO took 0.18 ns longer, from the longer sense PMOS
-and the slower RBL at the trip together. The schematic sense bench carries the load at the
-kit's default junction of 0.17 um2 for each side of a device (11.56 um2 for
-34, against 12.24 um2 for the old 72), so the replica rows are not moved by
-the double count. The read figures of the extracted core are pessimistic by
-that amount, and the item stands in signoff/pending.
+scaled by C_rep, the trip and the net current, a load extracted as drawn would
+take about 1.54 ns, so about 0.4 ns of the discharge is the double count. The
+step from the trip to RSO took 0.18 ns longer, from the longer sense PMOS and
+the slower RBL at the trip together. The schematic sense bench carries the
+load at the kit's default junction of 0.17 um2 for each side of a device
+(11.56 um2 for 34, against 12.24 um2 for the old 72), so the replica rows are
+not moved by the double count. The read figures of the extracted core are
+pessimistic by that amount, and the item stands in signoff/pending.
 
 15.4 Results
 ------------
@@ -1026,11 +1026,12 @@ five mismatch samples to 0.5 uA. ``signoff sim signoff/cahrow.toml leakage
 20:57 (build/leak_mismatch) gave 0.421, 0.404, 0.421, 0.422 and 0.435 uA for
 seeds 1 to 5.
 
-The column and read rows after the change are given in the following
-table, against the CI run of commit 0575bfe in the README. Sense was run at tt, ff and fs with ``--samples 0`` and at ss and sf
-with its 30 samples at 0.9 V, -40 C (build/sense_*_new, from 20:48), keeper
-at ff and fs at 0.9 and 1.32 V, 85 C (build/keeper_*_new, 20:55), and read at
-ss, 0.9 V, -40 C (build/read_ss_new, 21:03).
+The column and read rows after the change are given in the following table,
+against the CI run of commit 0575bfe in the README. Sense was run at tt, ff
+and fs with ``--samples 0`` and at ss and sf with its 30 samples at 0.9 V, -40
+C (build/sense_*_new, from 20:48), keeper at ff and fs at 0.9 and 1.32 V, 85 C
+(build/keeper_*_new, 20:55), and read at ss, 0.9 V, -40 C (build/read_ss_new,
+21:03).
 
 .. list-table::
    :header-rows: 1
@@ -1068,16 +1069,16 @@ ss, 0.9 V, -40 C (build/read_ss_new, 21:03).
      - 4.53 at ss, 5.50 at fs
      - 0.9 V, -40 C, the only points run
 
-The read run at ss also gave race margins of 1,062, 1,338 and 674 ps and a
-WWL peak of 5.1 mV. The energy run is ``signoff sim signoff/cahrow.toml
-energy --corner tt`` of 21:19 (build/energy_tt_new), and the model runs are
+The read run at ss also gave race margins of 1,062, 1,338 and 674 ps and a WWL
+peak of 5.1 mV. The energy run is ``signoff sim signoff/cahrow.toml energy
+--corner tt`` of 21:19 (build/energy_tt_new), and the model runs are
 build/model_ss_new and build/model_fs_new. The core's share of the worst read
-rose by 0.035 pJ. By estimate, about 0.02 pJ of it is the longer sense gate
-on the 17 RBLs and about 0.017 pJ the 12 fF of replica junction that the
+rose by 0.035 pJ. By estimate, about 0.02 pJ of it is the longer sense gate on
+the 17 RBLs and about 0.017 pJ the 12 fF of replica junction that the
 extraction counts twice (15.3), less 0.006 pJ for the 4 fF of replica wire
-that the smaller load block removed. This leaves 0.035 pJ to the limit. The other corners and
-temperatures of read_access, the race rows and the model were not run after
-the change.
+that the smaller load block removed. This leaves 0.035 pJ to the limit. The
+other corners and temperatures of read_access, the race rows and the model
+were not run after the change.
 
 15.5 Column fixture
 -------------------
