@@ -7,6 +7,8 @@ Cahrow sense testbench
 .include ../spice/cahrow_gates.spice
 .include ../spice/cahrow_wdrv.spice
 .include ../spice/cahrow_dout.spice
+.include ../spice/cahrow_replica_load.spice
+.include data_column.spice
 .csparam supply={vdd}
 
 * ==============================================================================
@@ -22,32 +24,14 @@ vss vss 0 0
 * Row 15 is read. Rows 0 to 14 share one write and one read word line, which
 * stay low, and their cells hold 0, so they only leak.
 
-xd15 wwl15 rwl15 wbl wblb rbl_data vdd vss vss cahrow_bitcell
-xd0  wwl_rest rwl_rest wbl wblb rbl_data vdd vss vss cahrow_bitcell
-xd1  wwl_rest rwl_rest wbl wblb rbl_data vdd vss vss cahrow_bitcell
-xd2  wwl_rest rwl_rest wbl wblb rbl_data vdd vss vss cahrow_bitcell
-xd3  wwl_rest rwl_rest wbl wblb rbl_data vdd vss vss cahrow_bitcell
-xd4  wwl_rest rwl_rest wbl wblb rbl_data vdd vss vss cahrow_bitcell
-xd5  wwl_rest rwl_rest wbl wblb rbl_data vdd vss vss cahrow_bitcell
-xd6  wwl_rest rwl_rest wbl wblb rbl_data vdd vss vss cahrow_bitcell
-xd7  wwl_rest rwl_rest wbl wblb rbl_data vdd vss vss cahrow_bitcell
-xd8  wwl_rest rwl_rest wbl wblb rbl_data vdd vss vss cahrow_bitcell
-xd9  wwl_rest rwl_rest wbl wblb rbl_data vdd vss vss cahrow_bitcell
-xd10 wwl_rest rwl_rest wbl wblb rbl_data vdd vss vss cahrow_bitcell
-xd11 wwl_rest rwl_rest wbl wblb rbl_data vdd vss vss cahrow_bitcell
-xd12 wwl_rest rwl_rest wbl wblb rbl_data vdd vss vss cahrow_bitcell
-xd13 wwl_rest rwl_rest wbl wblb rbl_data vdd vss vss cahrow_bitcell
-xd14 wwl_rest rwl_rest wbl wblb rbl_data vdd vss vss cahrow_bitcell
-
-xcoldata pch_b rbl_data so_data vdd vss cahrow_column
-xw       d wen rst_n wbl wblb vdd vss cahrow_wdrv
+xdata wwl15 rwl15 wwl_rest rwl_rest pch_b d wen rst_n rbl_data so_data vdd vss
++ vss data_column
 
 * ==============================================================================
 * Replica column
 * ==============================================================================
-* As in the core: write word line and WBL at VDD, WBLB at VSS, and the dummy
-* read-stack top devices of the added load with gate and source at VSS. The
-* load count must equal replica_loads in spice/cahrow_core.tcl.
+* As in the core: write word line and WBL at VDD, WBLB at VSS, and the added
+* load that the core generator writes beside the core netlist.
 
 xr15 vdd rwl15    vdd vss rbl_rep vdd vss vss cahrow_bitcell
 xr0  vdd rwl_rest vdd vss rbl_rep vdd vss vss cahrow_bitcell
@@ -68,78 +52,7 @@ xr14 vdd rwl_rest vdd vss rbl_rep vdd vss vss cahrow_bitcell
 
 xcolrep pch_b rbl_rep rso vdd vss cahrow_column
 
-xload0  rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload1  rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload2  rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload3  rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload4  rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload5  rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload6  rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload7  rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload8  rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload9  rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload10 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload11 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload12 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload13 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload14 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload15 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload16 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload17 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload18 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload19 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload20 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload21 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload22 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload23 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload24 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload25 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload26 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload27 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload28 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload29 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload30 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload31 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload32 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload33 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload34 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload35 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload36 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload37 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload38 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload39 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload40 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload41 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload42 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload43 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload44 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload45 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload46 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload47 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload48 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload49 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload50 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload51 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload52 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload53 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload54 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload55 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload56 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload57 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload58 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload59 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload60 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload61 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload62 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload63 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload64 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload65 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload66 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload67 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload68 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload69 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload70 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
-xload71 rbl_rep vss vss vss sg13_lv_nmos w=0.5u l=0.13u
+xload   rbl_rep vss cahrow_replica_load
 
 * ==============================================================================
 * Rest of row 15
@@ -176,15 +89,12 @@ xrsob  rso rsob vdd vss cahrow_inv wn=0.5u wp=1u
 * ==============================================================================
 * Wire loads
 * ==============================================================================
-* The wiring of the extracted core at tt (signoff extract of the core): a
-* data RBL 13.8 fF, the replica RBL with its load block 20.0 fF, WBL 11.4 fF,
-* WBLB 12.1 fF, a write word line 23.8 fF and a read word line 23.6 fF. Rows
-* 0 to 14 share one line each here, so they carry fifteen loads.
+* The wiring of the extracted core at tt (signoff extract of the core): the
+* replica RBL with its load block 16.0 fF, a write word line 23.8 fF and a
+* read word line 23.6 fF. Rows 0 to 14 share one line each here, so they
+* carry fifteen loads. The data column carries its own bitline loads.
 
-xcrbldata rbl_data vss cparasitic c=13.8f
-xcrblrep  rbl_rep  vss cparasitic c=20.0f
-xcwbl     wbl      vss cparasitic c=11.4f
-xcwblb    wblb     vss cparasitic c=12.1f
+xcrblrep  rbl_rep  vss cparasitic c=16.0f
 xcrwl15   rwl15    vss cparasitic c=23.6f
 xcwwl15   wwl15    vss cparasitic c=23.8f
 xcrwlrest rwl_rest vss cparasitic c=354f
@@ -242,15 +152,15 @@ rwblb  wblb_cell vss 1k
 * The transient starts as a power-up (uic) from defined cell states, as in
 * the macro benches.
 
-.ic v(xd15.q)=0 v(xd15.qb)={vdd}
-.ic v(xd0.q)=0 v(xd0.qb)={vdd} v(xd1.q)=0 v(xd1.qb)={vdd}
-.ic v(xd2.q)=0 v(xd2.qb)={vdd} v(xd3.q)=0 v(xd3.qb)={vdd}
-.ic v(xd4.q)=0 v(xd4.qb)={vdd} v(xd5.q)=0 v(xd5.qb)={vdd}
-.ic v(xd6.q)=0 v(xd6.qb)={vdd} v(xd7.q)=0 v(xd7.qb)={vdd}
-.ic v(xd8.q)=0 v(xd8.qb)={vdd} v(xd9.q)=0 v(xd9.qb)={vdd}
-.ic v(xd10.q)=0 v(xd10.qb)={vdd} v(xd11.q)=0 v(xd11.qb)={vdd}
-.ic v(xd12.q)=0 v(xd12.qb)={vdd} v(xd13.q)=0 v(xd13.qb)={vdd}
-.ic v(xd14.q)=0 v(xd14.qb)={vdd}
+.ic v(xdata.xread.q)=0 v(xdata.xread.qb)={vdd}
+.ic v(xdata.xrest0.q)=0 v(xdata.xrest0.qb)={vdd} v(xdata.xrest1.q)=0 v(xdata.xrest1.qb)={vdd}
+.ic v(xdata.xrest2.q)=0 v(xdata.xrest2.qb)={vdd} v(xdata.xrest3.q)=0 v(xdata.xrest3.qb)={vdd}
+.ic v(xdata.xrest4.q)=0 v(xdata.xrest4.qb)={vdd} v(xdata.xrest5.q)=0 v(xdata.xrest5.qb)={vdd}
+.ic v(xdata.xrest6.q)=0 v(xdata.xrest6.qb)={vdd} v(xdata.xrest7.q)=0 v(xdata.xrest7.qb)={vdd}
+.ic v(xdata.xrest8.q)=0 v(xdata.xrest8.qb)={vdd} v(xdata.xrest9.q)=0 v(xdata.xrest9.qb)={vdd}
+.ic v(xdata.xrest10.q)=0 v(xdata.xrest10.qb)={vdd} v(xdata.xrest11.q)=0 v(xdata.xrest11.qb)={vdd}
+.ic v(xdata.xrest12.q)=0 v(xdata.xrest12.qb)={vdd} v(xdata.xrest13.q)=0 v(xdata.xrest13.qb)={vdd}
+.ic v(xdata.xrest14.q)=0 v(xdata.xrest14.qb)={vdd}
 .ic v(xr15.q)={vdd} v(xr15.qb)=0
 .ic v(xr0.q)={vdd} v(xr0.qb)=0 v(xr1.q)={vdd} v(xr1.qb)=0
 .ic v(xr2.q)={vdd} v(xr2.qb)=0 v(xr3.q)={vdd} v(xr3.qb)=0
@@ -288,7 +198,7 @@ echo "keeper_current_ua = $&keeper_current_ua"
 echo "keeper_ratio = $&keeper_ratio"
 
 * Read of 1 on both columns
-save v(rwl15) v(so_data) v(rso) v(rbl_data) v(rbl_rep) v(xd15.q) v(q)
+save v(rwl15) v(so_data) v(rso) v(rbl_data) v(rbl_rep) v(xdata.xread.q) v(q)
 tran 0.01n 32n 0 0.05n uic
 let half = supply / 2
 
