@@ -49,7 +49,8 @@ cq13 q13 vss 10f
 cq14 q14 vss 10f
 cq15 q15 vss 10f
 
-.option method=trap
+* Between edges the step may grow to 1 ns. Trapezoidal steps raised the worst
+* read by 0.7%, so the energy stays on Gear (design notes, section 17).
 .tran 0.05n {tstop} 0 1n uic
 
 * ==============================================================================

@@ -235,7 +235,9 @@ xmrdm  rd_middle 0 0         0 sg13_lv_nmos w=0.5u l=0.13u
 .control
 set num_threads=1
 
-tran 0.1n 400n 0 1n uic
+* Steps of up to 5 ns in the flat windows moved the array current by 4 pA
+* against 1 ns, in two thirds of the time.
+tran 0.1n 400n 0 5n uic
 
 let vssc_zero = 1e6*i(vssc_zero)
 let vss_zero  = 1e6*i(vsub_zero)

@@ -182,9 +182,10 @@ rwblb  wblb_cell vss 1k
 .control
 set num_threads=1
 
-* Trip and the currents there
+* Trip and the currents there. The crossing is interpolated between sweep
+* points, and 5 mV moved the trip by 10 uV against 2 mV.
 save v(rbl_force) v(so_trip) i(vcell) i(vkeep)
-dc vforce 0 $&supply 2m
+dc vforce 0 $&supply 5m
 let crossing = v(so_trip) - v(rbl_force)
 meas dc trip_v find v(rbl_force) when crossing=0 cross=1
 meas dc cell_at_trip find i(vcell) when crossing=0 cross=1
@@ -197,9 +198,11 @@ echo "read_current_ua = $&read_current_ua"
 echo "keeper_current_ua = $&keeper_current_ua"
 echo "keeper_ratio = $&keeper_ratio"
 
-* Read of 1 on both columns
+* Read of 1 on both columns. Steps of up to 0.1 ns moved the data delay by
+* 0.6% and the replica delay by 0.03% at sf, 0.9 V, -40 C against 0.05 ns.
+* At 0.2 ns the data delay moved by 2.7%.
 save v(rwl15) v(so_data) v(rso) v(rbl_data) v(rbl_rep) v(xdata.xread.q) v(q)
-tran 0.01n 32n 0 0.05n uic
+tran 0.01n 32n 0 0.1n uic
 let half = supply / 2
 
 * A column that never trips prints no delay, and the trip figures stand
