@@ -42,11 +42,10 @@ cq15 q15 vss 10f
 
 * A bit compare, so the looser tolerance halves the run. At reltol 1e-3 and
 * 1e-4 the bits and the read margin were equal at tt and at ss, 0.9 V, -40 C.
-* Between edges the step may grow to 1 ns, which cut the Newton iterations
-* by a sixth with the same bits. Trapezoidal steps stopped the pattern at
-* tt, 0.9 V with "timestep too small" in the clock buffer, so the run keeps
-* Gear (design notes, section 17).
-.option reltol=1e-3
+* Between edges the step may grow to 1 ns. Plain trapezoidal steps stopped
+* the pattern at tt, 0.9 V with "timestep too small" in the clock buffer,
+* and xmu=0.45 damps them (design notes, section 17).
+.option reltol=1e-3 method=trap xmu=0.45
 .tran 0.1n {tstop} 0 1n uic
 
 * ==============================================================================
