@@ -50,7 +50,7 @@ cq14 q14 vss 10f
 cq15 q15 vss 10f
 
 * Between edges the step may grow to 1 ns. Trapezoidal steps raised the worst
-* read by 0.7%, so the energy stays on Gear (design notes, section 17).
+* read by 0.7%, so the energy stays on Gear (design notes, section 17.3).
 .tran 0.05n {tstop} 0 1n uic
 
 * ==============================================================================

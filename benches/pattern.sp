@@ -44,7 +44,7 @@ cq15 q15 vss 10f
 * 1e-4 the bits and the read margin were equal at tt and at ss, 0.9 V, -40 C.
 * Between edges the step may grow to 1 ns. Plain trapezoidal steps stopped
 * the pattern at tt, 0.9 V with "timestep too small" in the clock buffer,
-* and xmu=0.45 damps them (design notes, section 17).
+* and xmu=0.45 damps them (design notes, section 17.2).
 .option reltol=1e-3 method=trap xmu=0.45
 .tran 0.1n {tstop} 0 1n uic
 

@@ -46,9 +46,10 @@ cq13 q13 vss 10f
 cq14 q14 vss 10f
 cq15 q15 vss 10f
 
-* Trapezoidal steps up to 1 ns moved read access by at most 0.4% and the race
-* margins by at most 2.8 ps at tt, at ss, 0.9 V, -40 C and at ff, 1.32 V,
-* -40 C, with a fifth fewer Newton iterations (design notes, section 17).
+* Trapezoidal steps of up to 1 ns, with the inputs at the falling edge and
+* the reset at power-up, moved read access by at most 0.46% and a race margin
+* by at most 2.9 ps at tt, at ss, 0.9 V, -40 C and at ff, 1.32 V, -40 C, in
+* 43 to 45% fewer Newton iterations (design notes, section 17.1).
 .option method=trap
 .tran 0.02n {tstop} 0 1n uic
 

@@ -42,7 +42,9 @@ cq15 q15 vss 10f
 
 * A relative tolerance of 3e-4 gave the same bits and read margin as 1e-4 at
 * every corner in 40% less time. At 1e-3 this run stopped with a time-step
-* error on the clock node at ss, 0.9 V, -40 C, 135 ns in.
+* error on the clock node at ss, 0.9 V, -40 C, 135 ns in. Trapezoidal steps
+* of up to 1 ns kept the bits at tt and ss in half the time (design notes,
+* section 17.3).
 .option reltol=3e-4 method=trap
 .tran 0.1n {tstop} 0 1n uic
 

@@ -576,8 +576,11 @@ met with a margin of more than half its limit.
 A maximum time step of 50 ps in place of 10 ps moved the transistor access
 by 0.2% at ss, -40 C and 0.1% at ff, 85 C and cut its run time to a third.
 The block runs moved by less than 1.3% on any one term and 0.4% on their
-sum, so the testbench uses 50 ps. One point takes 56 to 63 CPU seconds, two
-thirds of it in the transistor read.
+sum, so the testbench used 50 ps. One point took 56 to 63 CPU seconds, two
+thirds of it in the transistor read. The transistor read now takes
+trapezoidal steps of at most 200 ps, which moved its access by 0.18% at ss,
+0.9 V, -40 C and by 0.11% at ff, 0.9 V, 85 C against 50 ps with Gear
+(section 17.3), and a point takes about 38 s.
 
 The known-answer test (tests/model.test) runs the model in Icarus with
 I_leak at half of I_read and C_rep unequal to C_rbl, in both orders, and
@@ -1323,3 +1326,226 @@ model_keeper_fault_fs, two at once). The fault has a second named entry,
 keeper_logic_sized_model, which fails spec:model_agreement. The sign-off
 command's fault check was not run for it, because ``--only`` takes the
 check faults as a whole and no single entry.
+
+17 Testbench time
+=================
+
+A time step of the macro costs about four Newton iterations, and every
+iteration evaluates all of its PSP devices, so the cost of a macro run is
+its number of iterations. The read bench at the points below was run again
+from the decks that signoff wrote, with ``rusage all`` in place of
+``rusage time`` and the accepted time points written out (run folders
+outside the project, on 2026-12-25 between 20:30 and 21:20). At
+0.2 ns a quiet 2 ns of the read bench held exactly 10 steps, while each
+clock edge took 60 to 100 steps of 6 to 13 ps for about 0.9 ns, and each
+change of the inputs, a quarter period ahead of the rising edge, took 35 to
+70 more. The reset lead-in (14 ns of power-up and one clocked reset cycle)
+held a fifth of the steps. A longer step ceiling therefore saves little on
+its own, and the cost lies in the edges.
+
+17.1 Read testbench
+-------------------
+
+Each setting was compared with the reference settings (Gear, at most
+0.2 ns, reltol 1e-4, the inputs a quarter period ahead of their edge and a
+clocked reset cycle) at tt, 1.2 V, 27 C, at ss, 0.9 V, -40 C and at ff,
+1.32 V, -40 C, on the circuit before the standby leakage changes of
+section 15. The figures are given in the following table, read access in
+ns as Q rising and Q falling and the race margins in ps as word line, output
+latch and write latch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Point
+     - Read access
+     - Race margins
+     - Iterations
+   * - reference
+     - tt
+     - 1.0802 / 1.0452
+     - 329.5 / 400.8 / 212.3
+     - 8,542
+   * - reference
+     - ss
+     - 4.2078 / 4.1251
+     - 1061.1 / 1324.1 / 674.3
+     - 8,926
+   * - reference
+     - ff
+     - 0.6984 / 0.6765
+     - 214.8 / 256.9 / 139.2
+     - 8,613
+   * - Gear, at most 1 ns
+     - tt
+     - 1.0807 / 1.0464
+     - 329.5 / 400.8 / 212.3
+     - 7,731
+   * - trapezoidal, at most 1 ns
+     - tt
+     - 1.0816 / 1.0500
+     - 328.2 / 399.2 / 211.2
+     - 5,873
+   * - trapezoidal, at most 1 ns
+     - ss
+     - 4.2107 / 4.1094
+     - 1058.8 / 1322.5 / 671.9
+     - 6,062
+   * - trapezoidal, at most 1 ns
+     - ff
+     - 0.6992 / 0.6777
+     - 213.7 / 256.1 / 138.5
+     - 5,855
+   * - the same, inputs at the falling edge
+     - ss
+     - 4.2053 / 4.1063
+     - 1058.8 / 1321.3 / 671.5
+     - 5,312
+   * - the same, inputs at the falling edge
+     - ff
+     - 0.6994 / 0.6792
+     - 213.7 / 256.2 / 138.6
+     - 4,944
+   * - the same, and a power-up reset (adopted)
+     - tt
+     - 1.0811 / 1.0492
+     - 328.2 / 399.2 / 211.4
+     - 4,661
+   * - the same, and a power-up reset (adopted)
+     - ss
+     - 4.2052 / 4.1063
+     - 1058.8 / 1321.3 / 671.5
+     - 5,089
+   * - the same, and a power-up reset (adopted)
+     - ff
+     - 0.6996 / 0.6792
+     - 213.7 / 256.2 / 138.6
+     - 4,700
+   * - adopted, with reltol 2e-4
+     - ss
+     - 4.2856 / 4.1984
+     - 1062.9 / 1318.5 / 676.7
+     - 4,324
+   * - trapezoidal, at most 1 ns, trtol 10
+     - ss
+     - 4.2186 / 4.1572
+     - 1059.7 / 1333.0 / 674.9
+     - 5,682
+
+The adopted settings move read access by at most 0.46% and a race margin by
+at most 2.9 ps, and take 43 to 45% fewer iterations. A relative tolerance
+of 2e-4 moved read access by 1.9% at ss, and a truncation factor of 10 moved
+the latch margin by 9 ps there, so neither was taken. itl4=20 gave the same
+run as 10 at ff, so no time point had failed on its iteration limit, and the
+rejected points (a quarter of all) were rejected by the truncation error.
+
+The inputs now change at the falling edge half a period ahead of their
+rising edge, where the clock's own activity already holds the step down,
+and the reset is held from power-up with the clock low for 10 ns and
+released half a period before the first rising edge (the powerup line of
+the cycle lists, benches/vectors.tcl). Setup and hold of the inputs are
+measured by their own testbenches (section 13), so the wider setup and hold
+of the stimulus hide nothing. The clocked reset cycle is gone from the read,
+pattern, march, resetcycle, energy and standby lists, and the resetcycle
+bench still resets the macro twice in mid-cycle with the clock running.
+
+With the standby leakage changes of section 15, the read bench at all 20
+points of its rows (``signoff sim signoff/cahrow.toml read -j 5``,
+2026-12-25 21:40, build/new/read_all) gave read access of at most 4.617 ns
+(ss, 0.9 V, -40 C) and race margins of at least 213.7, 262.1 and 138.6 ps,
+with 144 s of analysis a run on average, five at once.
+
+17.2 Pattern and march
+----------------------
+
+The pattern bench held its step to 0.2 ns after a 0.5 ns step had stopped
+it at tt, 0.9 V with "timestep too small" in the testbench's input buffer
+of D9 (section 12). That failure was run again with the control netlist of
+commit 6a0bb7b in place of today's, on the first 130 ns of the pattern:
+with a 0.5 ns ceiling and reltol 1e-3 the run stopped at 95.64 ns, 0.54 ns
+after D9 changed, with the step cut to 6.25e-22 s at xbd9.net1, after 593
+accepted and 121 rejected points. The same slice ran through with 0.2 ns at
+1e-3 (4,829 iterations) and with 0.5 ns at 1e-4 (8,958 iterations). The
+point at 95.64 ns was therefore accepted after a long step at the loose
+tolerance in a state from which no step, however short, converged again.
+On today's netlist the same slice ran at tt, 0.9 V with ceilings of 0.2,
+0.5, 1 and 2 ns (4,382, 3,901, 3,645 and 3,567 iterations, 136 rejected
+points in each), and the whole pattern with a 1 ns ceiling gave 288 of 288
+bits in 20,343 iterations.
+
+Plain trapezoidal steps at reltol 1e-3 and a 1 ns ceiling stopped the whole
+pattern at tt, 0.9 V at 501.9 ns with the step cut to 1.25e-21 s at
+xbclk.net1, the inner node of the testbench's clock buffer. With xmu=0.45,
+which damps the trapezoidal rule (0.5 is the plain rule), the same deck gave 288 of 288 bits in 17,585 iterations, 14% fewer than Gear.
+Pattern and march set these options. Trapezoidal steps at reltol 3e-4 took
+more iterations than Gear at 1e-3.
+
+The pattern at every point of its rows with these options (``signoff sim
+signoff/cahrow.toml pattern -j 6``, 2026-12-25 21:52, build/new/pattern_all)
+gave 288 of 288 bits everywhere in 467 to 618 s of analysis, against 894 to
+1,067 s in the CI run of 14:53. The march gave 256 of 256 bits at tt in
+452 s (build/new/march_tx), against 963 s.
+
+17.3 Other testbenches
+----------------------
+
+The settings of the other testbenches were compared in the same way, each
+against its own settings before, as given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Change
+     - Figures against the settings before
+     - Analysis time
+   * - resetcycle
+     - trapezoidal, at most 1 ns, reltol 3e-4 kept
+     - 32 of 32 bits at tt and ss, 0.9 V, read margin 450.0 and 449.9 mV
+     - 168 and 197 s against 314 to 367 s
+   * - energy
+     - at most 1 ns in place of 0.5 ns, Gear kept
+     - worst read 1.9343 against 1.9325 pJ at tt, with the new stimulus on
+       the circuit before section 15
+     - 319 s against 363 s
+   * - energy
+     - trapezoidal, not adopted
+     - worst read 1.9456 pJ (0.7% more) with the old stimulus
+     - 282 s
+   * - decode
+     - at most 1 ns in place of 0.2 ns
+     - 32 of 32 steps at all ten points
+     - 17 to 23 s against 22 to 28 s
+   * - sense
+     - DC sweep in 5 mV steps and the transient at most 0.1 ns, in place of
+       2 mV and 0.05 ns
+     - trip within 10 uV; at sf, 0.9 V, -40 C the data delay 6.6 ps shorter
+       (0.55%) and the replica delay 0.6 ps shorter
+     - 8.0 s against 12.4 s a run, with start-up
+   * - leakage
+     - at most 5 ns in place of 1 ns
+     - array current 0.386355 against 0.386359 uA at ff, 1.2 V, 85 C
+     - 55 s against 84 s
+   * - model, transistor read
+     - trapezoidal, at most 200 ps, in place of Gear at most 50 ps
+     - access 4.2145 against 4.207 ns at ss, -40 C and 1.6679 against
+       1.666 ns at ff, 85 C (0.9 V)
+     - 18 s against about 40 s
+
+A transient ceiling of 0.2 ns in the sense bench moved the data delay at sf
+by 2.7%, so it was not taken. The energy bench keeps Gear because the worst
+read stands 1.8% below its limit. The resetcycle bench stopped at 1e-3 in an
+earlier run (section 9), so it keeps 3e-4.
+
+17.4 Planted faults
+-------------------
+
+The keeper fault reran keeper_yield's 60 samples. No column trips with the
+keeper sized like a logic PMOS, so the sense bench prints no delay and
+replica_margin has no value at any of its five corners, which the sign-off
+command counts as a failed row. Its first entry now fails
+spec:replica_margin in five nominal runs. A run of the fault check with only
+that entry (2026-12-25 20:55, a scratch copy of the project) gave "fail
+replica_margin: 5 of 5 runs gave no value" in 39 s. The second entry fails
+model_agreement (section 16.6).
