@@ -49,7 +49,7 @@ benches/leakage.ic benches/powerup.ic benches/powerup_blocks.ic &: benches/cell_
 $(SETUP_HOLD:%=benches/setuphold_%.sp) &: benches/setuphold.tcl
 	tclsh benches/setuphold.tcl
 
-benches/read_leaves.inc: spice/cahrow_ctrl.spice benches/clock_leaves.tcl $(CTRL_CELLS)
+benches/read_leaves.inc: spice/cahrow_ctrl.spice benches/clock_leaves.tcl benches/netlist.tcl $(CTRL_CELLS)
 	tclsh benches/clock_leaves.tcl spice/cahrow_ctrl.spice $(CTRL_CELLS) $@
 
 # ==============================================================================
@@ -88,7 +88,7 @@ $(SETUP_HOLD:%=$(REBUILT)/benches/setuphold_%.sp) &: benches/setuphold.tcl
 	@mkdir -p $(REBUILT)/benches
 	tclsh benches/setuphold.tcl $(REBUILT)/benches
 
-$(REBUILT)/benches/read_leaves.inc: $(REBUILT)/spice/cahrow_ctrl.spice benches/clock_leaves.tcl $(CTRL_CELLS)
+$(REBUILT)/benches/read_leaves.inc: $(REBUILT)/spice/cahrow_ctrl.spice benches/clock_leaves.tcl benches/netlist.tcl $(CTRL_CELLS)
 	@mkdir -p $(@D)
 	tclsh benches/clock_leaves.tcl $< $(CTRL_CELLS) $@
 

@@ -3,6 +3,8 @@
 # ------------------------------------------------------------------------------
 # Usage: tclsh benches/clock_leaves.tcl CTRL.spice CELLS.spice OUTPUT
 
+source [file join [file dirname [file normalize [info script]]] netlist.tcl]
+
 namespace eval leaves {
     variable top cahrow_ctrl
     variable data_pattern  {^clknet_\d+_\d+__leaf_data_open$}
@@ -10,97 +12,21 @@ namespace eval leaves {
     variable probe xdut.xblocks.xctrl
 }
 
-proc leaves::read_text {path} {
-    if {[catch {open $path r} channel]} {
-        error "cannot read $path"
-    }
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# SPICE continues a line with a leading +
-proc leaves::logical_lines {path} {
-    return [split [regsub -all {\n[ \t]*\+} [read_text $path] " "] \n]
-}
-
-# ==============================================================================
-# Kit cells
-# ==============================================================================
-# Returns a dict from lower-case cell name to its pins, in upper case.
-proc leaves::read_cells {path} {
-    set cells [dict create]
-    foreach line [logical_lines $path] {
-        if {![regexp -nocase {^\s*\.subckt\s+(\S+)(.*)$} $line -> name rest]} {
-            continue
-        }
-        set pins {}
-        foreach word [regexp -all -inline {\S+} $rest] {
-            if {[string first = $word] >= 0} {
-                break
-            }
-            lappend pins [string toupper $word]
-        }
-        dict set cells [string tolower $name] $pins
-    }
-    if {[dict size $cells] == 0} {
-        error "$path holds no .subckt"
-    }
-    return $cells
-}
-
 # ==============================================================================
 # Routed control netlist
 # ==============================================================================
-# Returns {ports instances}, each instance as {name cell nets}.
+# Returns {ports instances}, each instance as {name cell nets}. The cell is
+# the word after the nets, so a wire load names its kit subcircuit too.
 proc leaves::read_control {path} {
     variable top
-    set inside 0
-    set found 0
-    set ports {}
+    set subckt [netlist::load $path $top]
     set instances {}
-    foreach line [logical_lines $path] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] == 0 || [string index [lindex $words 0] 0] eq "*"} {
-            continue
-        }
-        set first [string tolower [lindex $words 0]]
-        if {!$inside} {
-            if {$first eq ".subckt" && [string equal -nocase [lindex $words 1] $top]} {
-                set inside 1
-                set found 1
-                set ports [lrange $words 2 end]
-            }
-            continue
-        }
-        if {$first eq ".ends"} {
-            set inside 0
-            break
-        }
-        if {[string index $first 0] eq "x"} {
-            set nets {}
-            foreach word [lrange $words 1 end-1] {
-                if {[string first = $word] >= 0} {
-                    break
-                }
-                lappend nets $word
-            }
-            set cell [lindex $words end]
-            if {[string first = $cell] >= 0} {
-                # A wire load, which names its cell before its value
-                set cell [lindex $nets end]
-                set nets [lrange $nets 0 end-1]
-            }
-            lappend instances [list [lindex $words 0] [string tolower $cell] $nets]
-        }
+    foreach device [dict get $subckt devices] {
+        lassign $device name nets line
+        set cell [lindex [regexp -all -inline {\S+} $line] [expr {[llength $nets] + 1}]]
+        lappend instances [list $name [string tolower $cell] $nets]
     }
-    if {!$found} {
-        error "$path holds no subcircuit $top"
-    }
-    if {$inside} {
-        error "$path: subcircuit $top has no .ends"
-    }
-    return [list $ports $instances]
+    return [list [dict get $subckt ports] $instances]
 }
 
 # ==============================================================================
@@ -205,7 +131,7 @@ proc leaves::main {arguments} {
         error "usage: tclsh benches/clock_leaves.tcl CTRL.spice CELLS.spice OUTPUT"
     }
     lassign $arguments source library output
-    lassign [find [read_control $source] [read_cells $library]] data clock
+    lassign [find [read_control $source] [netlist::cell_pins $library]] data clock
     set temporary $output.tmp
     set channel [open $temporary w]
     puts -nonewline $channel [include $source $data $clock]

@@ -111,6 +111,34 @@ proc netlist::load {path name} {
     return [dict create ports $ports devices $devices capacitors $capacitors]
 }
 
+# Pins of every subcircuit in PATH, a dict from lower-case name to its pins
+# in upper case, up to the first parameter
+proc netlist::cell_pins {path} {
+    if {[catch {open $path r} channel]} {
+        error "cannot read $path"
+    }
+    set text [regsub -all {\n[ \t]*\+} [::read $channel] " "]
+    close $channel
+    set cells [dict create]
+    foreach line [split $text \n] {
+        if {![regexp -nocase {^\s*\.subckt\s+(\S+)(.*)$} $line -> name rest]} {
+            continue
+        }
+        set pins {}
+        foreach word [regexp -all -inline {\S+} $rest] {
+            if {[string first = $word] >= 0} {
+                break
+            }
+            lappend pins [string toupper $word]
+        }
+        dict set cells [string tolower $name] $pins
+    }
+    if {[dict size $cells] == 0} {
+        error "$path holds no .subckt"
+    }
+    return $cells
+}
+
 # ==============================================================================
 # Wire capacitance
 # ==============================================================================

@@ -17,7 +17,7 @@ $(CTRL_ROUTED)/6_final.cdl $(CTRL_ROUTED)/6_final.spef $(CTRL_ROUTED)/6_final.v 
 # SPICE subcircuit with the routed wire capacitance, also written as a fresh
 # copy under build/rebuilt from the same flow run
 CTRL_SPICE_INPUTS   := build/synth/cahrow_ctrl.v $(CTRL_ROUTED)/6_final.cdl $(CTRL_ROUTED)/6_final.spef \
-                       flow/spice.tcl $(CTRL_CDL) $(CTRL_CELLS)
+                       flow/spice.tcl benches/netlist.tcl $(CTRL_CDL) $(CTRL_CELLS)
 ctrl_spice           = tclsh flow/spice.tcl build/synth/cahrow_ctrl.v $(CTRL_ROUTED)/6_final.cdl \
                        $(CTRL_ROUTED)/6_final.spef $(CTRL_CDL) $(CTRL_CELLS)
 

@@ -3,6 +3,8 @@
 # ------------------------------------------------------------------------------
 # Usage: tclsh flow/spice.tcl NETLIST.v ROUTED.cdl ROUTED.spef CELLS.cdl CELLS.spice OUTPUT.spice
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] benches netlist.tcl]
+
 set supplies {VDD VSS}
 set reserved {VDD VSS GND 0}
 
@@ -32,25 +34,11 @@ proc unescape {name} {
 # ==============================================================================
 # Kit cells
 # ==============================================================================
-# Returns a dict from lower-case cell name to its port list.
+# A dict from lower-case cell name to its port list
 
 proc read_cells {path} {
-    set cells [dict create]
-    foreach line [logical_lines $path] {
-        if {![regexp -nocase {^\s*\.subckt\s+(\S+)(.*)$} $line -> name rest]} {
-            continue
-        }
-        set pins {}
-        foreach word [regexp -all -inline {\S+} $rest] {
-            if {[string first = $word] >= 0} {
-                break
-            }
-            lappend pins [string toupper $word]
-        }
-        dict set cells [string tolower $name] $pins
-    }
-    if {[dict size $cells] == 0} {
-        fail "no .subckt in $path"
+    if {[catch {netlist::cell_pins $path} cells]} {
+        fail $cells
     }
     return $cells
 }
