@@ -213,6 +213,9 @@ proc points {signal} {
     foreach bit $levels($signal) {
         set change [expr {[rising $index] - $period / 2.0}]
         if {$bit != $last} {
+            if {[llength $list] > 2 && $change <= [string trimright [lindex $list end-1] n]} {
+                fail "$signal changes at $change ns, inside the reset pulse of the cycle before"
+            }
             lappend list [format %gn $change] [level $last] [format %gn [expr {$change + $edge}]] [level $bit]
             set last $bit
         }

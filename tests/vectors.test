@@ -115,4 +115,8 @@ test vectors-19 {a power-up of no length fails} -body {
     generate vectors_powerup_zero
 } -returnCodes error -match glob -result {*powerup NS*}
 
+test vectors-20 {a reset pulse that runs past the next change of RST_N fails} -body {
+    generate vectors_overlap
+} -returnCodes error -match glob -result {*inside the reset pulse*}
+
 cleanupTests
