@@ -17,15 +17,15 @@ sags to 0.9 V.
 - 9T bit cell with a read port of three series NMOS devices, so a read never
   disturbs the latch and an unread cell leaks onto its read bitline through
   two off devices
-- read access of 4.21 ns at the slow corner, 0.9 V and -40 C, on the
+- read access of 4.62 ns at the slow corner, 0.9 V and -40 C, on the
   extracted core, against 6 ns
 - output latches opened by a replica column, so a Q that reads the same value
   twice does not glitch
 - supply 0.9 to 1.32 V, temperature -40 to 85 C, no trim
-- standby current of the array 0.49 uA, and of the whole macro 2.08 uA, at
+- standby current of the array 0.39 uA, and of the whole macro 1.97 uA, at
   ff, 1.2 V, 85 C
-- read energy 1.93 pJ for the worst single read at tt, 1.2 V
-- core of 84.6 um by 57.7 um, drawn under the PDK's logic rules
+- read energy 1.97 pJ for the worst single read at tt, 1.2 V
+- core of 84.6 um by 55.3 um, drawn under the PDK's logic rules
 
 The figures of this datasheet come from the runs named in section 11. Each
 table says whether a figure is taken on the schematic, on the extracted core
@@ -190,54 +190,54 @@ access on the extracted core.
      - Q falling (ns)
    * - tt
      - -40 C
-     - 2.85
-     - 2.78
+     - 3.20
+     - 3.11
    * - tt
      - 85 C
-     - 2.33
-     - 2.25
+     - 2.67
+     - 2.61
    * - ss
      - -40 C
-     - 4.21
-     - 4.12
+     - 4.62
+     - 4.53
    * - ss
      - 85 C
-     - 3.35
-     - 3.27
+     - 3.77
+     - 3.69
    * - ff
      - -40 C
-     - 1.97
-     - 1.90
+     - 2.23
+     - 2.15
    * - ff
      - 85 C
-     - 1.68
-     - 1.62
+     - 1.95
+     - 1.91
    * - sf
      - -40 C
-     - 3.04
-     - 2.99
+     - 3.46
+     - 3.41
    * - sf
      - 85 C
-     - 2.42
-     - 2.38
+     - 2.83
+     - 2.80
    * - fs
      - -40 C
-     - 2.70
-     - 2.59
+     - 2.97
+     - 2.85
    * - fs
      - 85 C
-     - 2.27
-     - 2.17
+     - 2.55
+     - 2.46
 
 Every figure is taken at 0.9 V on the extracted core, with the routed control
 logic, and is at most 6 ns. The real-number model gives the same access
-within 4 to 6.3% at each of these points (model_agreement).
+within 3.0 to 5.5% at each of these points (model_agreement).
 
 The extraction gives the same wiring at every corner. With each extracted
 capacitor scaled by 1.1, as the PDK's wire load is at the slow corner, the
-access at ss, 0.9 V, -40 C is 4.33 ns (Q rising) and 4.25 ns (Q falling).
+access at ss, 0.9 V, -40 C is 4.74 ns (Q rising) and 4.60 ns (Q falling).
 With the wiring scaled by 0.9 at ff, 1.32 V, -40 C, the race margins are
-215, 248 and 139 ps, against 50 ps.
+214, 252 and 139 ps, against 50 ps.
 
 Read access against supply at the slow corner and -40 C is plotted below.
 
@@ -285,7 +285,9 @@ edge. The figures at ss, 0.9 V, -40 C are given in the following table.
 Each figure is the worse of a rising and a falling input. D is captured on
 the gated clock of the write cycles, whose tree adds about 0.9 ns, so its
 setup is negative and its hold the longest. RST_N must stay low for at least
-one clock cycle. Pulses of 0.8 ns and 4 ns in the low phase of a write were
+one clock cycle in operation. At power-up the testbenches hold it low for
+10 ns with CLK low and release it half a period before the first rising
+edge. Pulses of 0.8 ns and 4 ns in the low phase of a write were
 simulated, and shorter pulses were not.
 
 6 Electrical characteristics
@@ -312,40 +314,45 @@ The supply, current and energy figures are given in the following table.
    * - standby current of the array (VSSC and VSS of the core, with the
        write drivers), worst of write bitlines floating, at 0 V and at VDD
      - ff, 1.2 V, 85 C
-     - 0.494 uA (0.367 uA VSSC, 0.127 uA VSS)
+     - 0.386 uA (0.367 uA VSSC, 0.020 uA VSS)
+     - extracted core
+   * - the same with mismatch, worst of 5 samples
+     - ff, 1.2 V, 85 C
+     - 0.435 uA (0.404 to 0.435 uA)
      - extracted core
    * - standby current of the core alone
      - ff, 1.2 V, 85 C
-     - 0.437 uA
+     - 0.330 uA
      - extracted core
    * - standby current of the whole macro, periphery included, all cells
        holding 0
      - ff, 1.2 V, 85 C
-     - 2.08 uA
+     - 1.97 uA
      - extracted core
    * - of which control logic, phase block, decoder, core, write drivers,
        output latches
      - ff, 1.2 V, 85 C
-     - 0.96, 0.05, 0.47, 0.30, 0.17, 0.12 uA
+     - 0.96, 0.05, 0.47, 0.19, 0.17, 0.12 uA, and 0.25 uA returned on
+       VSSC
      - extracted core
    * - standby current of the whole macro, periphery included, all cells
        holding 0
      - tt, 1.2 V, 27 C
-     - 43 nA
+     - 42 nA
      - extracted core
    * - of which control logic, phase block, decoder, core, write drivers,
        output latches
      - tt, 1.2 V, 27 C
-     - 20.5, 1.0, 9.6, 8.0, 2.3, 1.8 nA
+     - 20.5, 1.0, 9.6, 6.7, 2.3, 1.8 nA, and 5.4 nA returned on VSSC
      - extracted core
    * - read energy, worst single read (0xFFFF after 0x0000 at another
        address)
      - tt, 1.2 V, 27 C
-     - 1.93 pJ
+     - 1.97 pJ
      - extracted core
    * - of which control logic, phase block, decoder, core, output latches
      - tt, 1.2 V, 27 C
-     - 0.39, 0.23, 0.19, 0.77, 0.35 pJ
+     - 0.39, 0.23, 0.19, 0.80, 0.35 pJ
      - extracted core
    * - write energy, worst of 0x0000 over 0x0000 and 0xFFFF over 0x0000
      - tt, 1.2 V, 27 C
@@ -397,24 +404,24 @@ high. The following table gives the worst point of each margin.
      - schematic cell
    * - read over keeper current at the sense trip
      - sf, 0.9 V, -40 C
-     - 9.98
-     - 0.53
-     - 8.38
+     - 10.01
+     - 0.57
+     - 8.30
      - 4
      - schematic column
    * - replica delay, RWL to rso
      - ss, 0.9 V, -40 C
-     - 3.49 ns
-     - 0.17 ns
-     - 3.99 ns
+     - 3.18 ns
+     - 0.15 ns
+     - 3.63 ns
      - 4.2 ns
      - schematic columns
 
 Every sample held both states at 0.7 V, ss, 0 C (retention, a stretch row
-of the specification). The keeper holds the read bitline 393 mV above the
+of the specification). The keeper holds the read bitline 413 mV above the
 sense trip against fifteen leaking cells for 1 us at ff, 0.9 V, 85 C, the
 worst of ff and fs at 0.9 and 1.32 V, and the replica trips at least
-0.268 ns after a nominal data column at every corner.
+0.258 ns after a nominal data column at every corner.
 
 The hold butterfly of one cell at tt, 0.9 V, 27 C, without mismatch, is
 plotted below.
@@ -485,8 +492,8 @@ not drawn yet, so no macro outline is given.
      - 12.8 um2
    * - core
      - 84.6 um
-     - 57.7 um
-     - 4,880 um2
+     - 55.3 um
+     - 4,674 um2
    * - control logic, placed and routed (block outline)
      - 108.3 um
      - 108.3 um
@@ -534,8 +541,8 @@ The figures of this datasheet come from the runs in the following table.
 
    * - Run
      - Figures
-   * - CI run of 2026-12-25 from 14:53 to 15:40 on a clean clone of commit
-       0575bfe (``.ci/run``, report in build/signoff/cahrow and
+   * - CI run of 2026-12-25 from 22:18 to 22:44 on a clean clone of commit
+       049c6a0 (``.ci/run``, report in build/signoff/cahrow and
        build/signoff/cahrow_core)
      - read access, race margins, energies, standby currents, margins and
        their Monte Carlo statistics, model agreement, the flow's slack and
@@ -543,23 +550,18 @@ The figures of this datasheet come from the runs in the following table.
    * - ``make -j4 setup-hold`` of 2026-12-25 with the netlist and decks of
        commit 9e9b558 (build/setuphold)
      - input setup and hold, RST_N recovery and removal
-   * - ``make plots`` of 2026-12-25, 13:30 to 13:40, on commit 446a64b
+   * - ``make plots`` of 2026-12-25 from 22:50 on commit 049c6a0
        (build/plots)
-     - the plots of sections 5 and 7. The control netlist of that commit
-       still had the larger clock tree that the flow first built (design
-       notes, section 12), which the read access hardly sees: 4.206 ns at
-       ss, 0.9 V, -40 C there against 4.208 ns in the CI run.
-   * - the flow run of ``make`` on commit 0575bfe (build/flow)
+     - the plots of sections 5 and 7
+   * - the flow run of ``make`` on commit 049c6a0 (build/flow)
      - size of the routed control logic
    * - ``make layout`` and ``make layout-picture``
      - core size and picture
-   * - ``signoff sim`` runs of benches read_cap and read of 2026-12-25 at ss,
-       0.9 V, -40 C and ff, 1.32 V, -40 C, with the command lines of
-       ``make cap-corner`` (build/runs/read_cap_* and build/runs/read_*)
+   * - ``make cap-corner`` of 2026-12-25 from 22:05 on commit 213d940
+       (build/cap_corner)
      - access and race margins with the wiring scaled to the corner
-   * - ``signoff sim`` runs of bench standby of 2026-12-25 at ff, 1.2 V,
-       85 C and tt, 1.2 V, 27 C, with the command lines of ``make standby``
-       (build/runs/standby_*)
+   * - ``make standby`` of 2026-12-25 from 22:05 on commit 213d940
+       (build/standby)
      - standby current of the whole macro and of each block
 
 The statistics of section 7 were read from the run logs of each sample of

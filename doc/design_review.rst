@@ -444,8 +444,7 @@ The landed design was read as netlists, testbenches, layout picture,
 datasheet and CI logs, CI was run on a fresh clone (both configurations
 passed, in 47 minutes and 310 CPU minutes), and the leakage testbench was run
 again with the PDK's mismatch models. The findings are given in the
-following table. The covers of M1, M2 and M5 name parts that are built
-apart from the others, and their figures are still to be recorded.
+following table.
 
 .. list-table::
    :header-rows: 1
@@ -466,8 +465,10 @@ apart from the others, and their figures are still to be recorded.
      - Replica load devices with no channel path and a sense inverter that
        leaks less, both still counted, aiming at 0.40 uA.
      - standby_leakage_mismatch, a project row of 5 mismatch samples, each at
-       most 0.5 uA; standby_leakage; replica_margin and replica_tail for the
-       new load and sense inverter.
+       most 0.5 uA (0.404 to 0.435 uA); standby_leakage (0.386 uA);
+       replica_margin and replica_tail for the new load and sense inverter
+       (design notes, section 15). The extraction counts part of the new
+       load's junction twice, which stands in signoff/pending.
    * - M2
      - CI cannot end on a 2-core runner: 310 CPU minutes against 200. A time
        step costs 0.17 to 0.2 s, and the 0.2 ns maximum step forces more than
@@ -478,7 +479,9 @@ apart from the others, and their figures are still to be recorded.
        removed, no bit changes, read access moves by at most 1% and a race
        margin by at most 5 ps. The flow and the layout are no longer built a
        second time in CI (M4).
-     - ci_time, and the CPU table of the README.
+     - ci_time and the CPU table of the README. The read bench was compared
+       at three points, the pattern and march at every point of their rows,
+       and the other testbenches as the design notes give (section 17).
    * - M3
      - The keeper fault fails keeper_yield in CI, and its effect on the
        model was run once by hand, where the model stopped with an error,
@@ -492,8 +495,8 @@ apart from the others, and their figures are still to be recorded.
      - tests/model.test: a keeper above, equal to and just below the read
        current, and the bound's known answer. On a patched copy the model
        testbench gave 109.2 to 464.1% against 15% at all ten points of the
-       row (design notes, section 16.6). The entry was not run through the
-       sign-off command's fault check, which runs every entry or none.
+       row (design notes, section 16.6). The entry is checked by the
+       sign-off command's fault check in CI.
    * - M4
      - ``make check`` rebuilt the views in place and compared them with git,
        which the sign-off command's rebuilt check does, and so built the flow
@@ -511,8 +514,10 @@ apart from the others, and their figures are still to be recorded.
      - low
      - One count, the testbench's load lines generated from it, and one
        column fixture for the sense and keeper testbenches.
-     - the [[rebuilt]] entry of the generated load lines; replica_margin and
-       replica_tail.
+     - the [[rebuilt]] entry of the generated load file; tests/core.test (one
+       count in both netlists, and a layout script that stops without it);
+       LVS, which failed on a copy drawn with 33 devices against 34 in the
+       netlist; replica_margin and replica_tail.
    * - M6
      - The extracted core's capacitors are the same at every corner, while
        the kit's wire load scales by 1.1 at wcs and 0.9 at bcs, and the
@@ -520,8 +525,8 @@ apart from the others, and their figures are still to be recorded.
      - medium
      - The testbench read_cap runs the read testbench on a copy of the
        extracted core with each capacitor scaled by the corner's cap_cpara.
-     - ``make cap-corner``: read access 4.33 ns at ss, 0.9 V, -40 C with the
-       wiring scaled by 1.1 (4.21 ns unscaled), race margins of at least
+     - ``make cap-corner``: read access 4.74 ns at ss, 0.9 V, -40 C with the
+       wiring scaled by 1.1 (4.62 ns unscaled), race margins of at least
        139 ps at ff, 1.32 V, -40 C with 0.9 (design notes, section 16.3).
        extraction_cap_corner stays pending, as the extraction does not
        follow the corner.
@@ -530,5 +535,5 @@ apart from the others, and their figures are still to be recorded.
      - low
      - The testbench standby measures the whole macro and each block after
        the standby entry of the datasheet.
-     - ``make standby``: 2.08 uA at ff, 1.2 V, 85 C and 43 nA at tt,
-       1.2 V, 27 C, before the repair of M1 (design notes, section 16.4).
+     - ``make standby``: 1.97 uA at ff, 1.2 V, 85 C and 42 nA at tt,
+       1.2 V, 27 C (design notes, section 16.4).

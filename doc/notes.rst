@@ -1082,7 +1082,9 @@ the 17 RBLs and about 0.017 pJ the 12 fF of replica junction that the
 extraction counts twice (15.3), less 0.006 pJ for the 4 fF of replica wire
 that the smaller load block removed. This leaves 0.035 pJ to the limit. The
 other corners and temperatures of read_access, the race rows and the model
-were not run after the change.
+were run afterwards with the settings of section 17: the read bench at all
+20 points gave read access of at most 4.617 ns and the model agreed within
+5.50% at all ten points (sections 17.1 and 17.5).
 
 15.5 Column fixture
 -------------------
@@ -1233,6 +1235,13 @@ falls to 248 ps, against 50 ps. The
 row extraction_cap_corner stays in signoff/pending, because the
 extraction itself still does not follow the corner.
 
+``make cap-corner`` was run again after the standby leakage changes of
+section 15 and with the solver settings of section 17 (2026-12-25 22:05,
+build/cap_corner). At ss, 0.9 V, -40 C the scaled core gave read access of
+4.745 and 4.605 ns against 4.617 and 4.530 ns unscaled, and race margins of
+1058, 1393 and 672 ps. At ff, 1.32 V, -40 C it gave race margins of 213.7,
+251.9 and 138.6 ps against 213.7, 262.1 and 138.6 ps unscaled.
+
 16.4 Standby current of the macro
 ---------------------------------
 
@@ -1283,8 +1292,15 @@ total moved by 3.4 nA at ff and by -1.2 nA at tt from the window of 1.0 to
 nearly half of the standby current. The leakage bench at ff, 1.2 V, 85 C
 (run leakage_ff_1v2_85) gave 0.494 uA for the array with its bitlines held
 at VDD and 0.388 uA for the all-0 core with balanced bitlines. These
-figures were taken before the array's leakage repair of design review M1
-and must be taken again after it.
+figures were taken before the array's leakage repair of design review M1.
+
+After that repair, with the power-up reset of section 17 (``make standby``,
+2026-12-25 22:05, build/standby, CLK stopped low at 50 ns), the macro drew
+1.974 uA at ff, 1.2 V, 85 C and 42.0 nA at tt, 1.2 V, 27 C. The shares at
+ff were 0.964 uA in the control logic, 0.049 in the phase block, 0.475 in
+the decoder, 0.189 in the core's VDD, 0.174 in the write drivers, 0.123 in
+the output latches and 0.252 on VSSC, and at tt 20.5, 1.0, 9.6, 6.7, 2.3,
+1.8 and 5.4 nA.
 
 16.5 Reset test on the routed netlist
 -------------------------------------
@@ -1549,3 +1565,70 @@ spec:replica_margin in five nominal runs. A run of the fault check with only
 that entry (2026-12-25 20:55, a scratch copy of the project) gave "fail
 replica_margin: 5 of 5 runs gave no value" in 39 s. The second entry fails
 model_agreement (section 16.6).
+
+17.5 CI run
+-----------
+
+The whole of ``.ci/run`` was run once with these settings, on a clean clone
+of commit 049c6a0 with an empty HOME and a copy of the shared documents
+beside it, on 2026-12-25 from 22:18 to 22:44, with nothing else on the
+machine. It exited 0, 171 tests passed, and both sign-off runs ended SIGNOFF
+PASS (27 of 27 rows and 4 of 4 faults in cahrow.toml). It took 25 minutes
+46 seconds of real time and 176 CPU minutes, of which ngspice printed 157
+minutes of analysis, against 47 minutes and 309 CPU minutes for the run of
+14:53 on commit 0575bfe. The longest run was the pattern at ss, 0.9 V,
+-40 C, with 637 s of analysis. The analysis time of each testbench is given
+in the following table, in minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Runs
+     - CI run of 22:18
+     - CI run of 14:53
+   * - pattern
+     - 6
+     - 53.8
+     - 99
+   * - read
+     - 20
+     - 49.8
+     - 101
+   * - resetcycle
+     - 5
+     - 15.3
+     - 28
+   * - march
+     - 1
+     - 7.7
+     - 16
+   * - sense, with the keeper fault
+     - 65 and 5 (60 before)
+     - 7.9
+     - 24
+   * - decode, with the decoder fault
+     - 10 and 10
+     - 5.7
+     - 8
+   * - energy
+     - 1
+     - 5.0
+     - 7
+   * - leakage
+     - 6 (1 before)
+     - 5.7
+     - 1.5
+   * - model's transistor read, with the keeper fault
+     - 10 and 10 (10 before)
+     - 4.8
+     - 4.5
+   * - keeper
+     - 4
+     - 0.3
+     - 0.4
+
+The budget of 200 CPU minutes is met with 24 minutes to spare, so a 2-core
+runner that kept both cores busy would need about 90 minutes. Machine speed moved benches by 15 to
+25% between earlier CI runs (section 14), which this margin covers only in
+part.

@@ -108,7 +108,7 @@ gnuplot "$terminal
 set output '[file join $output cahrow_read.png]'
 set xlabel 'time (ns)'
 set ylabel 'V'
-set xrange \[60:86\]
+set xrange \[49:75\]
 set yrange \[-0.05:1.0\]
 set grid
 set key outside right

@@ -41,38 +41,41 @@ The data path is shown below.
 
 The core is drawn, and every macro bench simulates its extracted netlist (capacitance only) with the periphery, the control logic and the kit buffers from their SPICE netlists. The bit cell stays on its schematic, so hold_snm, write_margin and retention_0v7 are schematic figures, as the Cahrow specification states them. The sense and keeper benches build one column from the cell and column schematics, with the extracted core's wire capacitance as their loads, and the decoder bench loads the decoder with kit devices and wire estimates. In build/signoff/cahrow/spec/values.csv the sign-off command labels every row "schematic". The core in each macro run is nevertheless the extracted one, as each run's cells.spice shows (the core with its 10,127 extracted capacitors).
 
-The figures in the following table come from the CI run of 2026-12-25 from 14:53 to 15:40 on a clean clone of commit 0575bfe (`.ci/run`, whose `signoff run signoff/cahrow.toml` wrote its report to build/signoff/cahrow). The macro runs use the routed control netlist with its clock tree and wire load, and KLU, Gear and a relative tolerance of 1e-4, except where a deck sets its own (section 6). Rows with more than one point give the worst point, and every row was measured at all of its points.
+The figures in the following table come from the CI run of 2026-12-25 from 22:18 to 22:44 on a clean clone of commit 049c6a0 (`.ci/run`, whose `signoff run signoff/cahrow.toml` wrote its report to build/signoff/cahrow). The macro runs use the routed control netlist with its clock tree and wire load, and KLU, Gear and a relative tolerance of 1e-4, except where a deck sets its own (section 6). Rows with more than one point give the worst point, and every row was measured at all of its points.
 
 | Row | Figure | Limit | Result | Worst at | Netlist |
 |---|---|---|---|---|---|
 | function_typical | pattern bits correct | 288 | 288 | tt, 1.2 V | extracted core |
 | pattern_0v9 | pattern bits correct | 288 | 288 at every corner | every corner, 0.9 V | extracted core |
-| read_access | read access time, worse of Q rising and falling | at most 6 ns | 4.21 ns | ss, 0.9 V, -40 C | extracted core |
+| read_access | read access time, worse of Q rising and falling | at most 6 ns | 4.62 ns | ss, 0.9 V, -40 C | extracted core |
 | hold_snm | hold SNM, mean minus 3 sigma of 30 samples | at least 150 mV | 276 mV | ff, 0.9 V, 85 C | schematic |
 | write_margin | write margin, mean minus 3 sigma of 30 samples | at least 100 mV | 256 mV | ss, 0.9 V, -40 C | schematic |
-| standby_leakage | core standby current, VSSC and VSS | at most 0.5 uA | 0.494 uA | ff, 1.2 V, 85 C, write bitlines at VDD | extracted core |
-| read_energy | worst single read | at most 2 pJ | 1.93 pJ | tt, 1.2 V, 27 C | extracted core |
-| keeper_hold | lowest RBL minus sense trip | at least 0 mV | 393 mV | ff, 0.9 V, 85 C | schematic column |
+| standby_leakage | core standby current, VSSC and VSS | at most 0.5 uA | 0.386 uA | ff, 1.2 V, 85 C, write bitlines at VDD | extracted core |
+| standby_leakage_mismatch | the same in each of 5 mismatch samples | at most 0.5 uA | 0.435 uA (0.404 to 0.435) | ff, 1.2 V, 85 C, sample 5 | extracted core |
+| read_energy | worst single read | at most 2 pJ | 1.965 pJ | tt, 1.2 V, 27 C | extracted core |
+| keeper_hold | lowest RBL minus sense trip | at least 0 mV | 413 mV | ff, 0.9 V, 85 C | schematic column |
 | retention_0v7 (stretch) | states held by every sample | 2 | 2 in all 30 samples | ss, 0.7 V, 0 C | schematic |
-| model_agreement | model against transistors, read access | at most 15% | 6.31% | fs, 0.9 V, -40 C | model and extracted core |
+| model_agreement | model against transistors, read access | at most 15% | 5.50% | fs, 0.9 V, -40 C | model and extracted core |
 | logic_failures, logic_checks | failed and made checks of the logic testbench | 0, at least 1000 | 0 of 3,002 | | model and RTL |
-| reset_unknown, reset_checked | unknown and checked outputs after reset | 0, at least 16 | 0 of 62 | | RTL, gate-level netlist, model |
+| reset_unknown, reset_checked | unknown and checked outputs after reset | 0, at least 16 | 0 of 85 | | RTL, Yosys and routed netlists, model |
 | flow_route | detailed-route violations | 0 | 0 | | routed control |
 | flow_slack_slow, flow_slack_fast | worst slack, 5% derate | at least 0 ns | 0.076 and 0.061 ns | slow and fast corner | routed control |
 | address_map | march bits correct | 256 | 256 | tt, 1.2 V | extracted core |
 | decode_onehot | word-line steps correct | 32 | 32 at every point | every corner, 0.9 and 1.32 V | decoder |
 | reset_midcycle | bits of words 0 and 3 correct after two resets | 32 | 32 at every corner | every corner, 0.9 V | extracted core |
-| race_wordline | word-line enable margin | at least 50 ps | 215 ps | ff, 1.32 V, -40 C | extracted core |
-| race_latch | output latch margin | at least 50 ps | 257 ps | ff, 1.32 V, -40 C | extracted core |
+| race_wordline | word-line enable margin | at least 50 ps | 214 ps | ff, 1.32 V, -40 C | extracted core |
+| race_latch | output latch margin | at least 50 ps | 262 ps | ff, 1.32 V, -40 C | extracted core |
 | race_write | write latch hold margin, at the routed clock-tree leaves | at least 50 ps | 139 ps | ff, 1.32 V, -40 C | extracted core |
-| wwl_read_after_write | highest WWL in the read after a write | at most 100 mV | 11.5 mV | ff, 1.32 V, 85 C | extracted core |
-| keeper_yield | read over keeper current at the trip, mean minus 3 sigma of 30 samples | at least 4 | 8.38 | sf, 0.9 V, -40 C | schematic column |
-| replica_margin | replica delay minus data delay | at least 0.2 ns | 0.268 ns | ff | schematic columns |
-| replica_tail | RWL to rso, mean plus 3 sigma of 30 samples | at most 4.2 ns | 3.99 ns | ss, 0.9 V, -40 C | schematic columns |
+| wwl_read_after_write | highest WWL in the read after a write | at most 100 mV | 11.8 mV | ff, 1.32 V, 85 C | extracted core |
+| keeper_yield | read over keeper current at the trip, mean minus 3 sigma of 30 samples | at least 4 | 8.30 | sf, 0.9 V, -40 C | schematic column |
+| replica_margin | replica delay minus data delay | at least 0.2 ns | 0.258 ns | ff | schematic columns |
+| replica_tail | RWL to rso, mean plus 3 sigma of 30 samples | at most 4.2 ns | 3.63 ns | ss, 0.9 V, -40 C | schematic columns |
 
 The datasheet (doc/datasheet.rst) gives these figures with the timing, setup and hold, energy and margin statistics of the macro.
 
-The same CI run signed off the drawn core alone (`signoff run signoff/cahrow_core.toml`, SIGNOFF PASS): no DRC violation, LVS matched with 2,588 devices and 85 ports, 1,655 fF of extracted wiring, an area of 4,880 um2 (84.6 um by 57.7 um), and a standby current of the core alone of 0.437 uA at ff, 1.2 V, 85 C against 0.5 uA. Both sign-off runs ended SIGNOFF PASS. Both planted circuit faults were caught (a keeper sized like a logic PMOS by keeper_yield, and a stuck predecoder input by decode_onehot), and so were the planted logic fault (the address registers on the data registers' gated clock, 2,459 failed checks in logic_failures) and the planted layout fault (the replica's write word line left uncut, by LVS). The keeper fault edits the column schematic, which the layout script does not read, so it cannot move the extracted core's read and stops only the model (design notes, section 10).
+The same CI run signed off the drawn core alone (`signoff run signoff/cahrow_core.toml`, SIGNOFF PASS): no DRC violation, LVS matched with 2,550 devices and 85 ports, 1,651 fF of extracted wiring, an area of 4,674 um2 (84.6 um by 55.3 um), and a standby current of the core alone of 0.330 uA at ff, 1.2 V, 85 C against 0.5 uA. Both sign-off runs ended SIGNOFF PASS. Every planted fault was caught: the keeper sized like a logic PMOS by replica_margin (no column trips, so the row has no value at any corner) and by model_agreement (89.9 to 385.8% against 15%, because the model's keeper current exceeds its read current), the stuck predecoder input by decode_onehot (24 of 32 steps), the address registers on the data registers' gated clock by logic_failures (2,459 failed checks), and the replica's write word line left uncut by LVS. The keeper fault edits the column schematic, which the layout script does not read, so it does not move the extracted core's read (design notes, section 10).
+
+The extraction gives the new replica load devices, whose source and drain are both on the replica read bitline, about 5 um2 more junction area than is drawn, which slows the extracted replica. Read access at ss, 0.9 V, -40 C rose from 4.21 to 4.62 ns with the standby leakage changes, and about 0.4 ns of it comes from that double count, by an estimate from the replica discharge. The item stands in signoff/pending as a limit of the tool (design notes, section 15).
 
 The layout of the core is shown below (doc/cahrow_core_layout.png, drawn by layout/picture.py from the GDS of `make layout`). The 16 rows of 17 cells are above, the 17 read columns below them, and the replica load block at the lower right.
 
@@ -86,14 +89,14 @@ The make targets are listed in the following table, with their time on this mach
 
 | Command | Action | Time on 8 cores |
 |---|---|---|
-| `make` | builds every view (leaf netlists, core netlist, control logic through the flow, stimuli, layout) and runs the pattern bench at the typical corner | about 20 minutes: the views about 2 minutes, then the typical pattern (1,067 s of analysis in the CI run below); not timed as one run |
-| `make check` | runs the tests, builds fresh copies of the generated files under build/rebuilt (which the sign-off's rebuilt check compares with the committed ones), checks LU.b and wide-metal spacing on the core's GDS, and runs `signoff run` on every configuration in signoff/ | 47 minutes (the CI run of 14:53, which is `make check` after the package install, before the fresh copies replaced a second build of the views) |
+| `make` | builds every view (leaf netlists, core netlist, control logic through the flow, stimuli, layout) and runs the pattern bench at the typical corner | about 11 minutes: the views about 2 minutes, then the typical pattern (532 s of analysis in the CI run below); not timed as one run |
+| `make check` | runs the tests, builds fresh copies of the generated files under build/rebuilt (which the sign-off's rebuilt check compares with the committed ones), checks LU.b and wide-metal spacing on the core's GDS, and runs `signoff run` on every configuration in signoff/ | 26 minutes (the CI run of 22:18, which is `make check` after the package install) |
 | `make layout` | draws the core into build/layout/cahrow_core.gds | under 1 minute |
 | `make setup-hold` | measures input setup and hold at ss, 0.9 V, -40 C on transistors (ten runs, `make -j 10` runs them together) | about 12 minutes a run, 25 minutes with four at once |
 | `make plots` | runs the read bench at ss, -40 C at five supplies and the hold butterfly, and draws the datasheet's plots | about 10 minutes |
 | `make crossings` | runs the crossing runs outside CI (the pattern at 1.32 V at ff, sf and fs, cold and hot, and the read bench at ss, 0.9 V, 27 C) | not timed |
-| `make cap-corner` | runs the read bench with the extracted core's capacitors scaled by the kit's wire-load factor (bench read_cap, 1.1 at ss, 0.9 V, -40 C and 0.9 at ff, 1.32 V, -40 C), and the read bench at the same points | four runs of about 5 minutes |
-| `make standby` | measures the standby current of the whole macro and of each block at ff, 1.2 V, 85 C and at tt, 1.2 V, 27 C (bench standby) | two runs of about 3 minutes (157 and 160 s of analysis) |
+| `make cap-corner` | runs the read bench with the extracted core's capacitors scaled by the kit's wire-load factor (bench read_cap, 1.1 at ss, 0.9 V, -40 C and 0.9 at ff, 1.32 V, -40 C), and the read bench at the same points | four runs of about 3 minutes (131 to 163 s of analysis at these points in the CI run) |
+| `make standby` | measures the standby current of the whole macro and of each block at ff, 1.2 V, 85 C and at tt, 1.2 V, 27 C (bench standby) | two runs of about 3 minutes |
 
 `make` prints which run it starts, because the pattern bench prints nothing until it ends. The datasheet is doc/datasheet.rst.
 
@@ -128,25 +131,25 @@ Standby is entered by clocking one idle cycle (CE low) and then stopping CLK low
 
 ## 6 Benches and CPU time
 
-Each bench is a plain ngspice deck in benches/, except model, logic, reset and flow, which are Tcl commands. The macro benches drive every input through kit buffers with 0.1 ns source edges and load each Q with 10 fF. The read and resetcycle benches run a 14 ns clock and the other macro benches 20 ns. Pattern, march and the decoder bench set a relative tolerance of 1e-3 in their decks, and resetcycle 3e-4 (design notes, section 6). Pattern and march hold the time step to 0.2 ns (design notes, section 14). The time of each bench in the CI run of 14:53 is given in the following table, as the analysis time that ngspice printed in each run's log, with the earlier run of 09:47 (on the Yosys control netlist) for comparison.
+Each bench is a plain ngspice deck in benches/, except model, logic, reset and flow, which are Tcl commands. The macro benches drive every input through kit buffers with 0.1 ns source edges and load each Q with 10 fF. They hold RST_N low with CLK low for 10 ns from power-up, and their inputs change at the falling edge half a period ahead of each rising edge. The read and resetcycle benches run a 14 ns clock and the other macro benches 20 ns. Pattern, march and the decoder bench set a relative tolerance of 1e-3 in their decks, and resetcycle 3e-4 (design notes, section 6). The read, resetcycle, pattern and march benches take trapezoidal steps (pattern and march with xmu=0.45), and the macro benches let the step grow to 1 ns between edges (design notes, section 17). The time of each bench in the CI run of 22:18 is given in the following table, as the analysis time that ngspice printed in each run's log, with the CI run of 14:53 on commit 0575bfe for comparison.
 
-| Bench | Runs in CI | Per run, 14:53 | Total, 14:53 | Total, 09:47 |
-|---|---|---|---|---|
-| pattern | 6 | 894 to 1,067 s | 99 min | 83 min |
-| read | 20 | 266 to 343 s | 101 min | 92 min |
-| resetcycle | 5 | 314 to 367 s | 28 min | 22 min |
-| march | 1 | 963 s | 16 min | 13 min |
-| sense | 65, and 60 more for the keeper fault | 10 to 14 s | 12 min, and about 12 min | 16 min, and about 16 min |
-| decode | 10, and 10 more for the decoder fault | 22 to 28 s | 4 min, and about 4 min | 5 min, and about 5 min |
-| energy | 1 | 422 s | 7 min | 7 min |
-| leakage | 1 | 91 s | 1.5 min | 2 min |
-| model | 10 | 25 to 30 s of ngspice analysis (about 1 CPU minute with the model and the Icarus run) | 4.5 min of analysis | not built |
-| keeper | 4 | 5 to 6 s | 0.4 min | 0.4 min |
-| flow | 1 | about 75 s of CPU, and the same again in each build of the views | | not built |
-| logic, reset | 1 each, and 1 more for the logic fault | about 1 s | | not built |
-| snm, wm, retention | 300, 300 and 30 | under 1 s (DC and short runs, no time printed) | | |
+| Bench | Runs in CI | Per run, 22:18 | Total, 22:18 | Per run, 14:53 | Total, 14:53 |
+|---|---|---|---|---|---|
+| pattern | 6 | 480 to 637 s | 54 min | 894 to 1,067 s | 99 min |
+| read | 20 | 132 to 163 s | 50 min | 266 to 343 s | 101 min |
+| resetcycle | 5 | 169 to 208 s | 15 min | 314 to 367 s | 28 min |
+| march | 1 | 464 s | 8 min | 963 s | 16 min |
+| sense | 65, and 5 more for the keeper fault | 6 to 8 s | 7.4 min, and 0.5 min | 10 to 14 s | 12 min, and about 12 min for 60 runs |
+| decode | 10, and 10 more for the decoder fault | 15 to 20 s | 2.9 min, and 2.8 min | 22 to 28 s | 4 min, and about 4 min |
+| energy | 1 | 297 s | 5 min | 422 s | 7 min |
+| leakage | 6 (1 nominal and 5 mismatch samples) | 57 to 58 s | 5.7 min | 91 s (1 run) | 1.5 min |
+| model | 10, and 10 more for the keeper fault | 14 to 15 s of analysis in its transistor read (about 38 s a point with the block runs and Icarus) | 2.4 min, and 2.4 min, of analysis | 25 to 30 s of analysis | 4.5 min of analysis |
+| keeper | 4 | 4 to 5 s | 0.3 min | 5 to 6 s | 0.4 min |
+| flow | 1 | about 75 s of CPU, and once more in the build of the views | | about 75 s, and twice more in the builds | |
+| logic, reset | 1 each, and 1 more for the logic fault | about 1 s | | about 1 s | |
+| snm, wm, retention | 300, 300 and 30 | under 1 s (DC and short runs, no time printed) | | | |
 
-The CI run of 14:53 took 47 minutes of real time and 309 CPU minutes (user and system time of `.ci/run` and every process under it) on 8 cores. The budget is 200 CPU minutes, so that a 2-core runner ends within CI's 120 minutes, and it is not met: at 309 CPU minutes a 2-core runner would need about 155 minutes. The row ci_time stands in signoff/pending. The longest single run was a pattern run of 1,067 s against the limit of 25 minutes, which holds only with CI alone on the machine (design notes, section 14). The core's own sign-off (DRC, LVS, extraction, its leakage bench and its fault) takes under 2 minutes.
+The CI run of 22:18 took 25 minutes 46 seconds of real time and 176 CPU minutes (10,576 s of user and system time of `.ci/run` and every process under it, from /usr/bin/time) on 8 cores, against the budget of 200 CPU minutes that lets a 2-core runner end within CI's 120 minutes. Of those, 157 minutes are ngspice analysis. The run of 14:53 took 47 minutes and 309 CPU minutes. The longest single run was the pattern at ss, 0.9 V, -40 C with 637 s against the limit of 25 minutes. The core's own sign-off (DRC, LVS, extraction, its leakage bench and its fault) takes under 2 minutes.
 
 ## 7 Sources
 
@@ -160,7 +163,7 @@ The sources are listed in the following table.
 | rtl/ | control logic and the real-number model of the macro in SystemVerilog |
 | synth/ | Yosys script of the control logic |
 | flow/ | the OpenROAD flow script of the control logic, its SDC and settings, and the writer of the routed netlist as SPICE |
-| benches/ | ngspice decks, the data-column fixture of the sense and keeper testbenches, Icarus testbenches, cycle files with their generated stimuli, the generated initial cell states and setup and hold decks with their generators, and the measurement scripts |
+| benches/ | ngspice decks, the data-column fixture of the sense and keeper testbenches, Icarus testbenches, cycle files with their generated stimuli, the generated initial cell states, setup and hold decks and read-bench clock leaves with their generators, and the measurement scripts (among them the scaled-wiring read of read_cap) |
 | tests/ | tests of the measurement scripts, the model, the control logic, the flow scripts and the layout rule check, and the planted faults (tests/faults/) |
 | signoff/ | sign-off configurations (the macro, and the drawn core of kind analog), the locked limits and the pending list |
 | doc/ | datasheet with its plots and their script, design review table and design notes |
