@@ -699,6 +699,7 @@ The read bench's write-hold race measured data_open, which is now the root
 of a buffer tree, so the margin read optimistic by two buffer delays. The
 bench now takes the latest leaf of the data_open tree and of the clock tree
 against the earliest data register output.
+
 - With the routed netlist the worst read cost 2.28 pJ at tt, 1.2 V, 27 C
   against 2 pJ (bench energy, run build/energy_routed), the control block
   0.74 pJ of it against 0.23 pJ with the Yosys netlist. The clock branch
