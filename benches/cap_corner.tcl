@@ -15,35 +15,20 @@ namespace eval capcorner {
                       write_hold_margin_ps wwl_peak_mv}
 }
 
-proc capcorner::read_text {path} {
-    if {[catch {open $path r} channel]} {
-        error "cannot read $path"
-    }
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc capcorner::write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 # ==============================================================================
 # Wire-load factor of the corner
 # ==============================================================================
 # The factor by which the kit's wire-load subcircuit scales at this corner:
 # cap_cpara of the section of cornerCAP.lib that the header loads.
 proc capcorner::factor {header} {
-    set found [regexp -all -line -inline -nocase {^\s*\.lib\s+(\S*cornerCAP\.lib)\s+(\S+)\s*$} [read_text $header]]
+    set found [regexp -all -line -inline -nocase {^\s*\.lib\s+(\S*cornerCAP\.lib)\s+(\S+)\s*$} [netlist::read_text $header]]
     if {[llength $found] != 3} {
         error "$header loads cornerCAP.lib [expr {[llength $found] / 3}] times, expected once"
     }
     lassign $found -> library section
     set inside 0
     set value ""
-    foreach line [split [read_text $library] \n] {
+    foreach line [split [netlist::read_text $library] \n] {
         if {[regexp -nocase {^\s*\.lib\s+(\S+)\s*$} $line -> name]} {
             set inside [string equal -nocase $name $section]
         } elseif {[regexp -nocase {^\s*\.endl} $line]} {
@@ -120,7 +105,7 @@ proc capcorner::macro {} {
     variable root
     set lines {}
     set dropped 0
-    foreach line [split [read_text [file join $root spice cahrow.spice]] \n] {
+    foreach line [split [netlist::read_text [file join $root spice cahrow.spice]] \n] {
         if {[regexp -nocase {^\s*\.include\s+(\S+)\s*$} $line -> path]} {
             if {$path eq "cahrow_core.spice"} {
                 incr dropped
@@ -141,7 +126,7 @@ proc capcorner::macro {} {
 # path
 proc capcorner::deck {header netlist kit macro} {
     variable root
-    set lines [split [read_text [file join $root benches read.sp]] \n]
+    set lines [split [netlist::read_text [file join $root benches read.sp]] \n]
     set deck [list "Cahrow read testbench on the core scaled to the cap corner"]
     set replaced 0
     foreach line [lrange $lines 1 end] {
@@ -179,17 +164,17 @@ proc capcorner::main {} {
     cd $folder
 
     set factor [factor $header]
-    lassign [scale [read_text $netlist] $factor] text count total
-    write_text core_scaled.spice "* $netlist, each capacitor of the core scaled by $factor (benches/cap_corner.tcl)\n$text"
-    write_text macro.spice [macro]
-    write_text read_cap.sp [deck $header [file join $folder core_scaled.spice] $kit [file join $folder macro.spice]]
+    lassign [scale [netlist::read_text $netlist] $factor] text count total
+    model::write_text core_scaled.spice "* $netlist, each capacitor of the core scaled by $factor (benches/cap_corner.tcl)\n$text"
+    model::write_text macro.spice [macro]
+    model::write_text read_cap.sp [deck $header [file join $folder core_scaled.spice] $kit [file join $folder macro.spice]]
     puts "cap_scale = $factor"
     puts "scaled_capacitors = $count"
     puts [format "core_wiring_ff = %.6g" [expr {1e15 * $total}]]
     flush stdout
 
     set status [catch {exec ngspice -b read_cap.sp >& read_cap.log} message]
-    set output [read_text read_cap.log]
+    set output [netlist::read_text read_cap.log]
     if {$status} {
         error "ngspice failed on read_cap.sp: $message; see read_cap.log"
     }

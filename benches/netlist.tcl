@@ -111,14 +111,19 @@ proc netlist::load {path name} {
     return [dict create ports $ports devices $devices capacitors $capacitors]
 }
 
-# Pins of every subcircuit in PATH, a dict from lower-case name to its pins
-# in upper case, up to the first parameter
-proc netlist::cell_pins {path} {
+proc netlist::read_text {path} {
     if {[catch {open $path r} channel]} {
         error "cannot read $path"
     }
-    set text [regsub -all {\n[ \t]*\+} [::read $channel] " "]
+    set text [::read $channel]
     close $channel
+    return $text
+}
+
+# Pins of every subcircuit in PATH, a dict from lower-case name to its pins
+# in upper case, up to the first parameter
+proc netlist::cell_pins {path} {
+    set text [regsub -all {\n[ \t]*\+} [read_text $path] " "]
     set cells [dict create]
     foreach line [split $text \n] {
         if {![regexp -nocase {^\s*\.subckt\s+(\S+)(.*)$} $line -> name rest]} {
