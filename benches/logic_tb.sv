@@ -7,7 +7,7 @@
 module logic_tb;
 
     localparam real PERIOD = 20.0;   // ns, bench clock
-    localparam real SHORT  = 14.0;   // ns, shortest clock the macro allows
+    localparam real SHORT  = 14.0;   // ns, shortest bench clock
     localparam real SETUP  = 3.0;    // ns, inputs ahead of the rising edge
     localparam real STROBE = 1.0;    // ns, Q strobe ahead of the rising edge
     localparam real SETTLE = 1.0;    // ns, Q check after the rising edge

@@ -7,7 +7,7 @@
 #
 # Cycle lines:
 #   period NS                clock period, before the first cycle (default 20,
-#                            at least 14 so that a 6 ns read fits its phase)
+#                            at least 14, the shortest bench clock)
 #   powerup NS               RST_N and CE low with CLK low for NS ns from the
 #                            start, before the first cycle
 #   reset                    RST_N low for the whole cycle, CE low

@@ -24,7 +24,8 @@ sags to 0.9 V.
 - supply 0.9 to 1.32 V, temperature -40 to 85 C, no trim
 - standby current of the array 0.39 uA, and of the whole macro 1.97 uA, at
   ff, 1.2 V, 85 C
-- read energy 1.97 pJ for the worst single read at tt, 1.2 V
+- read energy of 2.158 pJ for the worst single read at tt, 1.2 V, on the
+  whole extracted macro, which misses the specification's 2 pJ
 - core of 84.6 um by 55.3 um, drawn under the PDK's logic rules
 
 The figures of this datasheet come from the runs named in section 11. Each
@@ -170,16 +171,19 @@ more than section 6 states.
 5 Timing
 ========
 
+Every timing figure of this section was taken with CLK driven through
+sg13g2_buf_4 and every other input through sg13g2_buf_2, from 0.1 ns
+source edges, and with 10 fF on each Q where Q is simulated. A weaker CLK
+driver gives a slower clock edge and a longer hold.
+
 5.1 Read access
 ---------------
 
 Read access is measured from the read word line at its driver (50%) to Q
 (50%) into 10 fF, for the slowest bit. A Q that falls waits for the replica
 column. A Q that rises waits for the later of its own column and the replica.
-The clock may be as short as 14 ns (7 ns a phase), so that a read at the
-6 ns limit still fits in its phase. The CLK falling edge reaches the read word
-line 1.20 ns later at ss, 0.9 V, -40 C. The following table gives the
-access on the extracted core.
+The CLK falling edge reaches the read word line 1.20 ns later at ss, 0.9 V,
+-40 C. The following table gives the access on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -253,10 +257,23 @@ following table, from the CI run of 2026-12-26 on commit abeeba3.
      - 85 C
      - 2.07
 
+The real-number model gives the same access within 3.0 to 5.5% at each of
+these points (model_agreement).
+
 At ss, 0.9 V, -40 C the falling CLK edge reaches the read word line 1.34 ns
-later on the whole macro, and Q settles about 6.3 ns after the edge, within
-the 7 ns low phase of the 14 ns clock. The real-number model gives the same access
-within 3.0 to 5.5% at each of these points (model_agreement).
+later on the whole macro. Without mismatch, Q settles about 6.3 ns after the
+edge, within the 7 ns low phase of a 14 ns clock. With the PDK's mismatch
+models, Q was seen not yet settled at the next rising edge of a 14 ns clock
+at ss, 0.9 V, -40 C, in runs of the whole extracted macro outside the
+project's testbenches. A falling Q waits for the latch enable, which waits
+for the replica column, so the replica's mismatch delays every falling bit
+of a read together. The latch closes after that rising edge and holds the
+word read. With a 14 ns clock, Q is then to be taken half a period after
+the rising edge that ends the read, while the latch holds it. Otherwise the
+clock must be longer. The macro's read testbenches run without mismatch and
+time the access from the read word line, and the replica delay of section 7
+is taken from RWL to rso alone, so no testbench checks Q against the clock
+edge with mismatch.
 
 The extraction gives the same wiring at every corner. With each extracted
 capacitor scaled by 1.1, as the PDK's wire load is at the slow corner, the
@@ -278,12 +295,14 @@ word 15 (0xFFFF) read after word 0 was written with 0x0000, then word 0.
 5.2 Input setup and hold
 ------------------------
 
-Setup and hold are taken between the pins at half supply, with every input
-driven by a kit buffer and the routed control logic as transistors. The
-switching time of each input group was bisected to 31 ps until the registers
-just captured the new value (setup, recovery) or just kept the old one (hold,
-removal). A negative hold means that the input may change before the clock
-edge. The figures at ss, 0.9 V, -40 C are given in the following table.
+Setup and hold were taken on the routed control logic alone as transistors,
+with the phase block's clock inverter as the load of CLK, and not at the
+macro's pins. Each figure is taken between the control's pins at half
+supply. The switching time of each input group was bisected to 31 ps until
+the registers just captured the new value (setup, recovery) or just kept the
+old one (hold, removal). A negative hold means that the input may change
+before the clock edge. The figures at ss, 0.9 V, -40 C are given in the
+following table.
 
 .. list-table::
    :header-rows: 1
@@ -319,6 +338,16 @@ one clock cycle in operation. At power-up the testbenches hold it low for
 10 ns with CLK low and release it half a period before the first rising
 edge. Pulses of 0.8 ns and 4 ns in the low phase of a write were
 simulated, and shorter pulses were not.
+
+The table does not include the wiring that the macro draws between its pins
+and the control. On the whole extracted macro at ss, 0.9 V, -40 C, the hold
+of A of 0.19 ns and the setup of D of -0.85 ns were seen failing, in runs
+outside the project's testbenches with the drivers named in section 5. An
+address that fell later after the rising edge than the table's hold was
+still captured as the new address, and D that rose after the edge, but
+within the 0.85 ns that the table's setup allows, was not captured. The
+setup and hold at the macro's pins have not been measured by any testbench
+of the project.
 
 6 Electrical characteristics
 ============================
@@ -378,25 +407,24 @@ The supply, current and energy figures are given in the following table.
    * - read energy, worst single read (0xFFFF after 0x0000 at another
        address)
      - tt, 1.2 V, 27 C
-     - 1.97 pJ
-     - extracted core
-   * - of which control logic, phase block, decoder, core, output latches
-     - tt, 1.2 V, 27 C
-     - 0.39, 0.23, 0.19, 0.80, 0.35 pJ
-     - extracted core
+     - 2.158 pJ, which misses the specification's 2 pJ
+     - whole extracted macro
    * - write energy, worst of 0x0000 over 0x0000 and 0xFFFF over 0x0000
      - tt, 1.2 V, 27 C
      - 2.89 pJ
      - extracted core
 
 The energies are integrated over all supplies from the falling edge that
-starts the cycle to the next falling edge, with 10 fF on each Q. The standby
-current is taken after a write and one idle cycle with CLK stopped low. The
-array's figure is the worst of its write bitlines floating, at 0 V and at
-VDD. The whole macro's figure is taken with the write bitlines balanced and
-floating, as the write drivers leave them, from 1.5 to 2 us after CLK
-stopped. Each block's share is the current of its own supply. The control
-logic carries nearly half of the macro's standby current.
+starts the cycle to the next falling edge, with 10 fF on each Q. The read
+energy comes from the CI run of 2026-12-26 on commit abeeba3, and the write
+energy from the CI run of 2026-12-25 on commit 049c6a0, before the periphery
+was drawn. The standby current is taken after a write and one idle cycle
+with CLK stopped low. The array's figure is the worst of its write bitlines
+floating, at 0 V and at VDD. The whole macro's figure is taken with the
+write bitlines balanced and floating, as the write drivers leave them, from
+1.5 to 2 us after CLK stopped. Each block's share is the current of its own
+supply. The control logic carries nearly half of the macro's standby
+current.
 
 7 Margins
 =========
@@ -668,8 +696,8 @@ The figures of this datasheet come from the runs in the following table.
    * - CI run of 2026-12-25 from 22:18 to 22:44 on a clean clone of commit
        049c6a0 (``.ci/run``, report in build/signoff/cahrow and
        build/signoff/cahrow_core)
-     - read access, race margins, energies, standby currents, margins and
-       their Monte Carlo statistics, model agreement, the flow's slack and
+     - read access, race margins, write energy, standby currents, margins
+       and their Monte Carlo statistics, model agreement, the flow's slack and
        the pattern at every corner
    * - ``make -j4 setup-hold`` of 2026-12-25 with the netlist and decks of
        commit 9e9b558 (build/setuphold)

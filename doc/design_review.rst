@@ -602,3 +602,26 @@ following table, with the test or run that now covers each.
      - The replica cells' WBLB is tied to VSSC.
      - The retention mode's own rows, when it is built. The mode stands in
        signoff/pending until then.
+
+8 Review of the datasheet on the whole macro
+============================================
+
+Measurements of the whole extracted macro, made outside the project's
+testbenches, were compared with the datasheet's timing. The finding is given
+in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - T1
+     - At ss, with mismatch, Q was unsettled at a 14 ns clock's next edge,
+       and A hold and D setup failed at the macro's pins.
+     - medium
+     - Datasheet sections 5.1 and 5.2 state it.
+     - None. No testbench runs these cases.

@@ -5,7 +5,7 @@
 # ==============================================================================
 # Clock
 # ==============================================================================
-# 14 ns is the shortest bench clock, at which a 6 ns read still fits its phase.
+# 14 ns is the shortest bench clock
 set period 14.0
 
 create_clock -name CLK -period $period [get_ports CLK]

@@ -48,10 +48,10 @@ xph3 ab3 ab2 high3 VDD VSS cahrow_nor2 wn=0.3u wp=0.3u
 * the rising edge. At ss, 0.9 V and -40 C, with the drawn RDEN and WREN
 * wires, that takes the 0.45 um PMOS of xrb, 1.5 um of NMOS in xr and the
 * 0.8 um PMOS of xwb. The 0.5 um NMOS of xrb bring CLK to RWL to about 1.3 ns
-* there, so that a read ends within the low phase of the 14 ns clock, and the
-* PMOS of xr are 1.8 um to pay for their gate charge on RDEN. The NMOS of xwb only set the rise of WWL, which has
-* the low phase, and sel charges them at every address change, so they are
-* 0.3 um.
+* there, so that a read without mismatch ends within the low phase of the
+* 14 ns clock, and the PMOS of xr are 1.8 um to pay for their gate charge on
+* RDEN. The NMOS of xwb only set the rise of WWL, which has the low phase,
+* and sel charges them at every address change, so they are 0.3 um.
 * The select settles in the high phase, so xs and xi are minimum devices.
 * The 0.15 um devices of xs also cut the crowbar current that the slow
 * predecode edges draw through it.

@@ -99,7 +99,7 @@ The make targets are listed in the following table, with their time on this mach
 | `make` | builds every view (leaf netlists, core netlist, control logic through the flow, stimuli, every block's layout, and the macro's GDS, LEF and wire loads) and runs the pattern bench at the typical corner | about 11 minutes: the views about 2 minutes, then the typical pattern (532 s of analysis in the CI run below); not timed as one run |
 | `make check` | runs the tests, builds fresh copies of the generated files under build/rebuilt (which the sign-off's rebuilt check compares with the committed ones), checks LU.b and wide-metal spacing on the core's GDS, and runs `signoff run` on every configuration in signoff/ | 26 minutes (the CI run of 22:18, which is `make check` after the package install) |
 | `make layout` | draws every block into build/layout/ and assembles the macro's GDS and LEF (build/layout/cahrow.gds and cahrow.lef) with the routed control | about 1 minute after the flow |
-| `make setup-hold` | measures input setup and hold at ss, 0.9 V, -40 C on transistors (ten runs, `make -j 10` runs them together) | about 12 minutes a run, 25 minutes with four at once |
+| `make setup-hold` | measures input setup and hold at ss, 0.9 V, -40 C on the routed control logic alone as transistors, not at the macro's pins (ten runs, `make -j 10` runs them together) | about 12 minutes a run, 25 minutes with four at once |
 | `make plots` | runs the read bench at ss, -40 C at five supplies and the hold butterfly, and draws the datasheet's plots | about 10 minutes |
 | `make crossings` | runs the crossing runs outside CI (the pattern at 1.32 V at ff, sf and fs, cold and hot, and the read bench at ss, 0.9 V, 27 C) | not timed |
 | `make cap-corner` | runs the read bench with the extracted core's capacitors scaled by the kit's wire-load factor (bench read_cap, 1.1 at ss, 0.9 V, -40 C and 0.9 at ff, 1.32 V, -40 C), and the read bench at the same points | four runs of about 3 minutes (131 to 163 s of analysis at these points in the CI run) |
@@ -138,7 +138,7 @@ Standby is entered by clocking one idle cycle (CE low) and then stopping CLK low
 
 ## 6 Benches and CPU time
 
-Each bench is a plain ngspice deck in benches/, except model, logic, reset and flow, which are Tcl commands. The macro benches drive every input through kit buffers with 0.1 ns source edges and load each Q with 10 fF. They hold RST_N low with CLK low for 10 ns from power-up, and their inputs change at the falling edge half a period ahead of each rising edge. The read and resetcycle benches run a 14 ns clock and the other macro benches 20 ns. Pattern, march and the decoder bench set a relative tolerance of 1e-3 in their decks, and resetcycle 3e-4 (design notes, section 6). The read, resetcycle, pattern and march benches take trapezoidal steps (pattern and march with xmu=0.45), and the macro benches let the step grow to 1 ns between edges (design notes, section 17). The time of each bench in the CI run of 22:18 is given in the following table, as the analysis time that ngspice printed in each run's log, with the CI run of 14:53 on commit 0575bfe for comparison.
+Each bench is a plain ngspice deck in benches/, except model, logic, reset and flow, which are Tcl commands. The macro benches drive CLK through sg13g2_buf_4 and every other input through sg13g2_buf_2, from 0.1 ns source edges, and load each Q with 10 fF. A weaker CLK driver gives a slower clock edge and a longer hold. They hold RST_N low with CLK low for 10 ns from power-up, and their inputs change at the falling edge half a period ahead of each rising edge. The read and resetcycle benches run a 14 ns clock and the other macro benches 20 ns. Pattern, march and the decoder bench set a relative tolerance of 1e-3 in their decks, and resetcycle 3e-4 (design notes, section 6). The read, resetcycle, pattern and march benches take trapezoidal steps (pattern and march with xmu=0.45), and the macro benches let the step grow to 1 ns between edges (design notes, section 17). The time of each bench in the CI run of 22:18 is given in the following table, as the analysis time that ngspice printed in each run's log, with the CI run of 14:53 on commit 0575bfe for comparison.
 
 | Bench | Runs in CI | Per run, 22:18 | Total, 22:18 | Per run, 14:53 | Total, 14:53 |
 |---|---|---|---|---|---|
