@@ -138,7 +138,7 @@ Standby is entered by clocking one idle cycle (CE low) and then stopping CLK low
 
 ## 6 Benches and CPU time
 
-Each bench is a plain ngspice deck in benches/, except model, logic, reset and flow, which are Tcl commands. The macro benches drive CLK through sg13g2_buf_4 and every other input through sg13g2_buf_2, from 0.1 ns source edges, and load each Q with 10 fF. A weaker CLK driver gives a slower clock edge and a longer hold. They hold RST_N low with CLK low for 10 ns from power-up, and their inputs change at the falling edge half a period ahead of each rising edge. The read and resetcycle benches run a 14 ns clock and the other macro benches 20 ns. Pattern, march and the decoder bench set a relative tolerance of 1e-3 in their decks, and resetcycle 3e-4 (design notes, section 6). The read, resetcycle, pattern and march benches take trapezoidal steps (pattern and march with xmu=0.45), and the macro benches let the step grow to 1 ns between edges (design notes, section 17). The time of each bench in the CI run of 22:18 is given in the following table, as the analysis time that ngspice printed in each run's log, with the CI run of 14:53 on commit 0575bfe for comparison.
+Each bench is a plain ngspice deck in benches/, except model, logic, reset and flow, which are Tcl commands. The macro benches drive CLK through sg13g2_buf_4 and every other input through sg13g2_buf_2, from 0.1 ns source edges, and load each Q with 10 fF. They hold RST_N low with CLK low for 10 ns from power-up, and their inputs change at the falling edge half a period ahead of each rising edge. The read and resetcycle benches run a 14 ns clock and the other macro benches 20 ns. Pattern, march and the decoder bench set a relative tolerance of 1e-3 in their decks, and resetcycle 3e-4 (design notes, section 6). The read, resetcycle, pattern and march benches take trapezoidal steps (pattern and march with xmu=0.45), and the macro benches let the step grow to 1 ns between edges (design notes, section 17). The time of each bench in the CI run of 22:18 is given in the following table, as the analysis time that ngspice printed in each run's log, with the CI run of 14:53 on commit 0575bfe for comparison.
 
 | Bench | Runs in CI | Per run, 22:18 | Total, 22:18 | Per run, 14:53 | Total, 14:53 |
 |---|---|---|---|---|---|
